@@ -1,0 +1,60 @@
+Readout conversion of three inputs with the sequencer in d_cosim
+.include $ROOT/spice/integrator.sp
+.include $ROOT/spice/readout.sp
+
+.param tstop=11m
+
+* supplies
+vavdd avdd 0 pwl(0 0 10u {vdd})
+vdvdd dvdd 0 pwl(0 0 10u {dvdd})
+
+* vcm, the 50 mV reference and the thermopile
+vcm_src vcm_src 0 pwl(0 0 10u 1.2)
+rcm vcm_src vcm 1k
+vfs refp_src vcm_src 50m
+rref refp_src refp 1k
+bemf emf vcm_src v = -2m + 27m*v(step0) + 52m*v(step1)
+rtp emf inp 100k
+
+* iref arrives 200 us after the supplies and the sequencer's release
+iiref 0 iref pwl(0 0 200u 0 210u 1u)
+riref iref 0 100meg
+
+* sequencer
+* Its reset falls at 0.5 us because a Verilog flop takes an asynchronous reset only on its edge.
+vreset reset_n 0 pwl(0 {dvdd} 0.5u {dvdd} 0.6u 0 20u 0 20.1u {dvdd})
+abr_in [osc reset_n] [osc_d reset_d] to_logic
+aseq [osc_d reset_d] [ref_d x_d rst_d] sequencer
+abr_out [ref_d x_d rst_d] [ref_a x_a rst_a] to_pins
+rsel_ref ref_a sel_ref 1k
+rsel_x x_a sel_x 1k
+rrst rst_a rst_n 1k
+cosc osc 0 10f
+.model to_logic adc_bridge in_low={0.4*dvdd} in_high={0.6*dvdd}
+.model to_pins dac_bridge out_low=0 out_high={dvdd} t_rise=2n t_fall=2n
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_p4"]
+
+* input steps after each signal group: a ripple counter on sel_x falling
+ainv x_d x_n invert
+aflop0 q0_n x_n NULL NULL q0 q0_n flop
+aflop1 q1_n q0_n NULL NULL q1 q1_n flop
+abr_step [q0 q1] [step0 step1] to_step
+.model invert d_inverter
+.model flop d_dff ic=0
+.model to_step dac_bridge out_low=0 out_high=1 t_rise=1u t_fall=1u
+
+xdut avdd 0 dvdd iref vcm inp refp sel_ref sel_x rst_n osc readout
+
+.tran 1u {tstop}
+.control
+save osc sel_ref sel_x rst_n dvdd emf vcm_src refp_src vavdd#branch
+run
+rusage totiter
+let vx = v(emf) - v(vcm_src)
+let vref = v(refp_src) - v(vcm_src)
+let iavdd = -i(vavdd)
+set wr_singlescale
+set wr_vecnames
+wrdata convert.txt osc sel_ref sel_x rst_n dvdd vx vref iavdd
+.endc
+.end

@@ -1,0 +1,51 @@
+Readout start-up from power-up, with iref late and with dvdd late
+.include $ROOT/spice/integrator.sp
+.include $ROOT/spice/readout.sp
+
+.param t_iref=0 t_dvdd=0
+
+* supplies and bias
+vavdd avdd 0 pwl(0 0 10u {vdd})
+vdvdd dvdd 0 pwl(0 0 {t_dvdd} 0 {t_dvdd+10u} {dvdd})
+iiref 0 iref_src pwl(0 0 {t_iref} 0 {t_iref+10u} 1u)
+riref iref_src 0 100meg
+viref iref_src iref 0
+
+* vcm, reference and a shorted thermopile
+vcm_src vcm_src 0 pwl(0 0 10u 1.2)
+rcm vcm_src vcm 1k
+vfs refp_src vcm_src 50m
+rref refp_src refp 1k
+rtp vcm_src inp 100k
+
+* offset phase, released as soon as dvdd is up
+rrst dvdd rst_n 1k
+rsel_ref sel_ref 0 1k
+rsel_x sel_x 0 1k
+cosc osc 0 10f
+
+xdut avdd 0 dvdd iref vcm inp refp sel_ref sel_x rst_n osc readout
+
+.control
+set wr_singlescale
+set wr_vecnames
+save osc avdd dvdd viref#branch
+
+tran 1u 1.3m
+let iref = i(viref)
+wrdata startup_together.txt osc avdd dvdd iref
+
+alterparam t_iref=200u
+reset
+tran 1u 1.5m
+let iref = i(viref)
+wrdata startup_iref_late.txt osc avdd dvdd iref
+
+alterparam t_iref=0
+alterparam t_dvdd=200u
+reset
+tran 1u 1.5m
+let iref = i(viref)
+wrdata startup_dvdd_late.txt osc avdd dvdd iref
+.endc
+.end
