@@ -23,8 +23,6 @@ xdown dvdd avss osc_hv osc level_down
 * wire loads between blocks
 xw_osc osc_hv avss cparasitic c=40f
 xw_cmp cmp avss cparasitic c=10f
-xw_rst rst avss cparasitic c=30f
-xw_rst_b rst_b avss cparasitic c=30f
 xw_ref sel_ref_hv avss cparasitic c=10f
 xw_x sel_x_hv avss cparasitic c=10f
 xw_rst_n rst_n_hv avss cparasitic c=10f
