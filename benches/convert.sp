@@ -19,6 +19,7 @@ rtp emf inp 100k
 * iref arrives 200 us after the supplies and the sequencer's release
 iiref 0 iref pwl(0 0 200u 0 210u 1u)
 riref iref 0 100meg
+ciref iref 0 1p
 
 * sequencer
 * Its reset falls at 0.5 us because a Verilog flop takes an asynchronous reset only on its edge.
@@ -30,7 +31,8 @@ rsel_ref ref_a sel_ref 1k
 rsel_x x_a sel_x 1k
 rrst rst_a rst_n 1k
 cosc osc 0 10f
-.model to_logic adc_bridge in_low={0.4*dvdd} in_high={0.6*dvdd}
+* Equal thresholds, so that the bridge never passes X, which Verilog would take as an extra edge
+.model to_logic adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd}
 .model to_pins dac_bridge out_low=0 out_high={dvdd} t_rise=2n t_fall=2n
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_p4"]
 

@@ -32,8 +32,9 @@ def read_table(path, names):
             raise MeasureError(f"{path}: no column {name} (has {' '.join(header)})")
         columns[name] = data[:, header.index(name)]
     time = columns[names[0]]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+    # breakpoints can repeat a time point, but time must never run back
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
     return columns
 
 

@@ -7,9 +7,12 @@ Readout start-up from power-up, with iref late and with dvdd late
 * supplies and bias
 vavdd avdd 0 pwl(0 0 10u {vdd})
 vdvdd dvdd 0 pwl(0 0 {t_dvdd} 0 {t_dvdd+10u} {dvdd})
-iiref 0 iref_src pwl(0 0 {t_iref} 0 {t_iref+10u} 1u)
-riref iref_src 0 100meg
-viref iref_src iref 0
+iiref 0 iref pwl(0 0 {t_iref} 0 {t_iref+10u} 1u)
+riref iref 0 100meg
+ciref iref 0 1p
+
+* copy of the iref waveform for the measurement, 1 V for 1 uA
+viref_copy iref_copy 0 pwl(0 0 {t_iref} 0 {t_iref+10u} 1)
 
 * vcm, reference and a shorted thermopile
 vcm_src vcm_src 0 pwl(0 0 10u 1.2)
@@ -29,23 +32,23 @@ xdut avdd 0 dvdd iref vcm inp refp sel_ref sel_x rst_n osc readout
 .control
 set wr_singlescale
 set wr_vecnames
-save osc avdd dvdd viref#branch
+save osc avdd dvdd iref_copy
 
 tran 1u 1.3m
-let iref = i(viref)
+let iref = v(iref_copy)
 wrdata startup_together.txt osc avdd dvdd iref
 
 alterparam t_iref=200u
 reset
 tran 1u 1.5m
-let iref = i(viref)
+let iref = v(iref_copy)
 wrdata startup_iref_late.txt osc avdd dvdd iref
 
 alterparam t_iref=0
 alterparam t_dvdd=200u
 reset
 tran 1u 1.5m
-let iref = i(viref)
+let iref = v(iref_copy)
 wrdata startup_dvdd_late.txt osc avdd dvdd iref
 .endc
 .end

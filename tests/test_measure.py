@@ -181,3 +181,16 @@ def test_startup_fails_without_oscillation(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         startup_periods(str(tmp_path / "missing.txt"))
     assert STARTUP_COLUMNS[0] == "time"
+
+
+def test_repeated_time_point_is_accepted_but_backwards_time_fails(tmp_path):
+    path = tmp_path / "convert.txt"
+    conversion(path, [-0.002, 0.025, 0.05])
+    lines = path.read_text().splitlines()
+    lines.insert(20, lines[20])
+    path.write_text("\n".join(lines) + "\n")
+    assert figures(tmp_path)["error_pct_fs"][0] == pytest.approx(0.0, abs=1e-4)
+    lines[30], lines[31] = lines[31], lines[30]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="backwards"):
+        figures(tmp_path)
