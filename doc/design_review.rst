@@ -78,7 +78,8 @@ it by hand and reported only faults they could show. A second reading of the pla
        0.3 V of overdrive must overpower a PMOS driven by the full avdd, and no corner pairs these.
      - high: conversion, start-up
      - The shifters are sized for that crossing.
-     - Project rows ``shifter_crossing`` and ``startup_crossing`` at ss, -20 C, 3.6 V, 1.08 V.
+     - Project rows ``shifter_crossing`` (met) and ``startup_crossing`` (pending, the run stops) at
+       ss, -20 C, 3.6 V, 1.08 V.
    * - 11
      - During an analog reset the unbiased comparator can wake high inside its hysteresis when bias
        arrives, and that false edge starts an offset segment 45 µs short, read as valid.

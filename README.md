@@ -37,7 +37,40 @@ the three-signal ratio Vx = Vref·(Tx − Toff)/(Tref − Toff) cancels gain and
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from schematic simulation (no layout is drawn yet) in the run of
+`signoff run signoff/readout.toml` made before the last commit, with the convert figures of tt and
+the mismatch samples taken by `benches/convert_measure.py` from that run's waveforms. The model, the
+sequencer testbench, the flow and the drawn core are not built yet, so their rows have no figure.
+
+| Row | Limit | Figure | Corner | Source | Bench |
+|---|---|---|---|---|---|
+| conversion_typical | ≤ 1.5% of full scale | 0.024% | tt | schematic | convert |
+| conversion | ≤ 1.5% | 0.024% (tt), 0.023% (ss_cold), ff_hot stops with "timestep too small" | every corner | schematic | convert |
+| conversion_mismatch | ≤ 1.5% | 0.017% to 0.029% (samples 1, 3, 4, 5), sample 2 stops with "timestep too small" | tt, 5 samples | schematic | convert |
+| supply_current | ≤ 300 µA | 88.3 µA | tt | schematic | convert |
+| phase_margin | ≥ 55° | 89.9° (tt), 90.1° (ss_cold), 89.85° (ff_hot) | every corner | schematic, layout not drawn | loop |
+| startup | ≤ 3 periods | 2.93, 2.94, 1.06 (ss_cold), tt and ff_hot stop with "timestep too small" | every corner | schematic | startup |
+| nonlinearity, noise, noise_stretch, model_agreement | 150 ppm, 5 µV, 2 µV, 2% | not built | | model | model |
+| sequencer_bench, sequencer_reset, flow_*, rules rows | | not built | | | |
+| shifter_crossing (own) | 0 failures | 0 | ss, -20 C, 3.6 V, dvdd 1.08 V | schematic | shifters |
+| comparator_hysteresis (own) | ≥ 30 mV | 51.6 (tt), 48.6 (ss_cold), 54.8 (ff_hot) | every corner | schematic | comparator |
+| sampler_on_resistance (own) | ≤ 2 kΩ | 0.61 (tt), 0.69 (ss_cold), 0.59 (ff_hot) | every corner | schematic | sampler |
+| break_before_make (own) | ≥ 10 ns | 55.3 (tt), 55.5 (ss_cold), 58 (ff_hot) | every corner | schematic | sampler |
+
+At tt the convert bench reads -2.012, 24.994 and 49.9996 mV for inputs of -2, 25 and 50 mV. The offset
+period is 106.68 µs and the full-scale period 146.93 µs, so the 50 mV step adds 40.25 µs against
+2·Cs·50 mV/Ich = 38.9 µs from the drawn Cs and the 51.4 nA pump current. No select changed while osc
+was high. The first of the three results comes right after a power-up with iref 200 µs late.
+
+The runs that stop do so at node iref, about 60 µs after iref arrives, when the pump references close
+their follower loops. They are listed in `signoff/pending` and in the design notes.
+
+| Bench | CPU | Note |
+|---|---|---|
+| convert | 797,343 iterations for 11 ms, about 15 minutes while seven other runs shared the 8 cores | against 4 minutes planned. A 2.5 ms copy of the deck took 4.5 minutes of CPU alone. No 300 µs slice was timed, because the oscillator starts only about 410 µs into the run |
+| loop | about 5 s | |
+| startup, comparator, sampler, shifters | under 3 minutes each | |
+
 
 ## Running
 

@@ -70,7 +70,7 @@ below vcm, and osc_hv rose at once. That false edge started a segment, and vint 
 500 µs before the oscillation settled. With a 100 µs delay the first edge was a true crossing, but the
 first period was still 24 µs long because the pump sink had not settled. bias_ok now charges 6.9 pF
 with a 50 nA copy of iref, so it rises about 200 µs after iref. The first period is then within
-0.01% of the next (tt, 2.5 ms slice of the convert deck).
+0.01% of the next (tt, a 2.5 ms copy of the convert deck with more probes).
 
 **The sequencer counted every falling edge twice.** An adc_bridge with in_low below in_high passes X
 between 0 and 1, and Verilog takes both 1 to X and X to 0 as falling edges, so segments were two
