@@ -37,10 +37,10 @@ the three-signal ratio Vx = Vref·(Tx − Toff)/(Tref − Toff) cancels gain and
 
 ## Results
 
-The figures below come from schematic simulation (no layout is drawn yet) in the run of
-`signoff run signoff/readout.toml` made before the last commit, with the convert figures of tt and
-the mismatch samples taken by `benches/convert_measure.py` from that run's waveforms. The model, the
-sequencer testbench, the flow and the drawn core are not built yet, so their rows have no figure.
+The figures below come from schematic simulation (no layout is drawn yet) in the sign-off that
+`.ci/run` made on a clean clone of the commit before this text was written, with the same circuits
+and benches. The model, the sequencer testbench, the flow and the drawn core are not built yet, so
+their rows have no figure.
 
 | Row | Limit | Figure | Corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -67,7 +67,8 @@ their follower loops. They are listed in `signoff/pending` and in the design not
 
 | Bench | CPU | Note |
 |---|---|---|
-| convert | 797,343 iterations for 11 ms, about 15 minutes while seven other runs shared the 8 cores | against 4 minutes planned. A 2.5 ms copy of the deck took 4.5 minutes of CPU alone. No 300 µs slice was timed, because the oscillator starts only about 410 µs into the run |
+| whole `.ci/run` | 21.5 minutes on 8 cores, 121 minutes of CPU | within the 30 minutes planned |
+| convert | 797,343 iterations for 11 ms, about 15 to 20 minutes while seven other runs shared the 8 cores | against 4 minutes planned. A 2.5 ms copy of the deck took 4.5 minutes of CPU alone. No 300 µs slice was timed, because the oscillator starts only about 410 µs into the run |
 | loop | about 5 s | |
 | startup, comparator, sampler, shifters | under 3 minutes each | |
 
