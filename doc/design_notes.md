@@ -86,7 +86,9 @@ about 20 minutes of CPU against the 4 minutes planned. This is not solved yet.
 
 **Start-up bench stops.** With every supply and iref ramped together, the transient stops with
 "timestep too small" at node iref about 68 µs after power-up, when the pump references close their
-follower loops. Neither gear order, rshunt nor looser tolerances helped. This is not solved yet.
+follower loops. Neither gear order, rshunt, gmin nor looser tolerances helped. MIM capacitors in place
+of the MOS capacitors at d_p and d_n moved the stop later but did not remove it, so they were not
+kept. The same stop ends the convert runs at ff_hot and of mismatch sample 2. This is not solved yet.
 
 ## Open
 
