@@ -1,9 +1,5 @@
 Bias block: supply current, ib_ota and its compliance, bias_ok with and without iref
 
-* The default chgtol lets the transient stall at node iref on fast logic edges
-* at ss_cold, so it is lowered here.
-.options chgtol=1e-16
-
 * supplies, the bias block has its own so that its current can be read
 vdd      avdd      0  {vdd}
 vdd_bias avdd_b    0  {vdd}

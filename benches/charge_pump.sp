@@ -1,9 +1,5 @@
 Charge pump: Ich source and sink into vg at 1.2 V, their match, osc_hv levels
 
-* The default chgtol lets the transient stall at node iref on fast logic edges
-* at ss_cold, so it is lowered here.
-.options chgtol=1e-16
-
 * supplies, the pump has its own so that its current can be read
 vdd      avdd     0   {vdd}
 vdd_pump avdd_cp  0   {vdd}

@@ -1,9 +1,5 @@
 Comparator: thresholds on the integrator ramp, h, delay, current and reset
 
-* The default chgtol lets the transient stall at node iref when the comparator
-* flips at ss_cold, so it is lowered here.
-.options chgtol=1e-16
-
 * supplies, the comparator has its own so that its current can be read
 vdd      avdd    0  {vdd}
 vdd_cmp  avdd_c  0  {vdd}
