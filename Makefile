@@ -4,13 +4,23 @@ CORNER ?= tt
 SEGMENT_PERIODS := 4
 BENCHES := startup loop comparator charge_pump bias sampler shifters
 
-.PHONY: rtl convert $(BENCHES) unit signoff test clean
+.PHONY: rtl layout convert $(BENCHES) unit signoff test clean
 
 rtl: build/rtl/sequencer_p$(SEGMENT_PERIODS)
 
 build/rtl/sequencer_p%: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -Psequencer.PERIODS=$* -o $@ $<
+
+# drawn core, one Magic Tcl script a cell, GDS written into build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := ota comparator
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 
 convert: rtl
 	signoff sim $(CONFIG) convert --corner $(CORNER)
