@@ -4,7 +4,7 @@ CORNER ?= tt
 SEGMENT_PERIODS := 4
 BENCHES := startup loop comparator charge_pump bias sampler shifters
 
-.PHONY: rtl layout convert $(BENCHES) unit signoff test clean
+.PHONY: rtl layout pictures convert $(BENCHES) unit signoff test clean
 
 rtl: build/rtl/sequencer_p$(SEGMENT_PERIODS)
 
@@ -21,6 +21,13 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+
+# layout pictures in doc/, from the built GDS
+pictures: layout
+	for cell in $(LAYOUT_CELLS); do \
+		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py \
+			-rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png; \
+	done
 
 convert: rtl
 	signoff sim $(CONFIG) convert --corner $(CORNER)
