@@ -5,18 +5,19 @@ vdd      avdd     0   {vdd}
 vdd_pump avdd_cp  0   {vdd}
 
 * bias block with its next stages stood in by diodes
-iref     avdd  iref  1u
+iref     avdd  iref  dc 1u ac 1
 rref     avdd  iref  100meg
 xbias    avdd  0  iref ib_ota ib_cmp vbp_pump vcp_pump vbn_pump vcn_pump bias_ok bias
 xota_in  ib_ota ib_ota avdd avdd sg13_hv_pmos w=20u l=1u ng=1
 xcmp_in  ib_cmp ib_cmp avdd avdd sg13_hv_pmos w=2u  l=8u ng=1
 
-* vg and vcm held at 1.2 V, the vg source reads Ich
+* vg and vcm held at 1.2 V, the vg source reads Ich, and hsense turns it into a voltage for .noise
 vvg      vg    0  1.2
 vvcm     vcm   0  1.2
+hsense   isense 0 vvg 1
 
 * cmp: low, then high, then low under reset
-vcmp     cmp   0  pwl(0 0 100u 0 100.02u {vdd} 200u {vdd} 200.02u 0)
+vcmp     cmp   0  dc 0 pwl(0 0 100u 0 100.02u {vdd} 200u {vdd} 200.02u 0)
 vrst     rst   0  pwl(0 0 220u 0 220.02u {vdd} 260u {vdd})
 
 xdut     avdd_cp 0 cmp rst vg vcm vbp_pump vcp_pump vbn_pump vcn_pump osc_hv charge_pump
@@ -94,6 +95,73 @@ echo "osc_fall_ns = $&fall_ns"
 meas tran ipump avg i(vdd_pump) from=50u to=100u
 let supply_ua = abs(ipump)*1e6
 echo "supply_ua = $&supply_ua"
+
+* Charge-current noise against shot noise, kappa = S_I/(2 q Ich), white level from 1 to 10 kHz.
+* The flicker corner is where the density falls to twice that level. An estimate from .noise.
+set kappa_worst = 0
+set corner_worst = 0
+set high = "$&top"
+foreach side sink source
+  strcmp is_source $side "source"
+  if $is_source = 0
+    alter vcmp dc = $high
+  end
+  op
+  let ich = abs(i(vvg))
+  if ich < 10n
+    echo "error: no charge current from the $side at the operating point"
+    quit 1
+  end
+  set ich_value = "$&ich"
+  noise v(isense) iref dec 20 1 1meg
+  setplot previous
+  let density = onoise_spectrum^2
+  let f = real(frequency)
+  let npoints = length(f)
+  let white = 0
+  let count = 0
+  let corner = -1
+  let k = 0
+  while k < npoints
+    if f[k] >= 1k
+      if f[k] <= 10k
+        let white = white + density[k]
+        let count = count + 1
+      end
+    end
+    let k = k + 1
+  end
+  if count < 2
+    echo "error: no noise points between 1 and 10 kHz"
+    quit 1
+  end
+  let white = white/count
+  let k = npoints - 1
+  while k >= 0
+    if f[k] < 1k
+      if corner < 0
+        if density[k] > 2*white
+          let corner = f[k]
+        end
+      end
+    end
+    let k = k - 1
+  end
+  if corner < 0
+    let corner = f[0]
+  end
+  let kappa = white/(2*1.602e-19*$ich_value)
+  echo "kappa_{$side} = $&kappa"
+  echo "flicker_corner_{$side}_hz = $&corner"
+  if kappa > $kappa_worst
+    set kappa_worst = "$&kappa"
+  end
+  if corner > $corner_worst
+    set corner_worst = "$&corner"
+  end
+end
+echo "kappa = $kappa_worst"
+echo "flicker_corner_hz = $corner_worst"
 .endc
 
 .end

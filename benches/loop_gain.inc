@@ -11,7 +11,8 @@ set high = "$&supply"
 foreach position vcm inp
 
   * plate position
-  if $position eq inp
+  strcmp on_vcm $position "vcm"
+  if $on_vcm <> 0
     alter vs_cm dc = 0
     alter vs_cm_b dc = $high
     alter vs_in dc = $high

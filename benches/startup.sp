@@ -34,20 +34,20 @@ set wr_singlescale
 set wr_vecnames
 save osc avdd dvdd iref_copy
 
-tran 1u 1.3m
+tran 0.2u 1.3m
 let iref = v(iref_copy)
 wrdata startup_together.txt osc avdd dvdd iref
 
 alterparam t_iref=200u
 reset
-tran 1u 1.5m
+tran 0.2u 1.5m
 let iref = v(iref_copy)
 wrdata startup_iref_late.txt osc avdd dvdd iref
 
 alterparam t_iref=0
 alterparam t_dvdd=200u
 reset
-tran 1u 1.5m
+tran 0.2u 1.5m
 let iref = v(iref_copy)
 wrdata startup_dvdd_late.txt osc avdd dvdd iref
 .endc

@@ -4,7 +4,11 @@
 
 * iref input, wide-swing cascode
 xmn_in    n_in     iref     avss   avss sg13_hv_nmos w=20u  l=10u  ng=20  $ 50 nA per 1u finger, the unit of every NMOS mirror
-xmn_inc   iref     vcn      n_in   avss sg13_hv_nmos w=4u   l=1u   ng=1   $ 250 nA/sq, cascode density
+xmn_inc   iref     inc_gate n_in   avss sg13_hv_nmos w=4u   l=1u   ng=1   $ 250 nA/sq, cascode density
+
+* loop probe for the bias_loops bench, a wire in operation
+vloop_c   vcn      inc_gate 0
+iloop_c   avss     inc_gate 0
 
 * OTA and comparator sinks
 xmn_ota   n_ota    iref     avss   avss sg13_hv_nmos w=80u  l=10u  ng=80  $ 80 units, 4 uA
@@ -23,38 +27,65 @@ xmn_vcnc  vcn      vcn      n_vcn  avss sg13_hv_nmos w=2u   l=5u   ng=1   $ casc
 xmn_vcnb  n_vcn    n_vcn    avss   avss sg13_hv_nmos w=20u  l=1u   ng=4   $ weak inversion, about 0.5 V across the units
 
 * PMOS pump reference
-* A follower drives the 3000 um2 of gate on vbp_pump, so the mirror loop settles on
-* the MOS capacitor at d_p, about three times faster than a diode connection. The
-* transit time of the long devices sets how small that capacitor may be.
+* A follower drives vbp_ref, so the mirror loop settles on the MOS capacitor at d_p
+* within about 20 us. The transit time of the long devices sets how small that
+* capacitor may be. The reference has no cascode. A cascode left its drain floating
+* while the device was off, and the quasi-static charge of the 1000 um2 channel then pulled
+* that node below ground when it turned on. At 210 um the drain voltage moves the current
+* by well under 0.1%.
 xmn_fp    n_fp     iref     avss   avss sg13_hv_nmos w=1u   l=10u  ng=1   $ 1 unit, 50 nA
 xmn_fpc   d_p      vcn      n_fp   avss sg13_hv_nmos w=1u   l=5u   ng=1   $ cascode density
-xmp_rpc   d_p      vcp_pump n_rp   avdd sg13_hv_pmos w=4u   l=10u  ng=1   $ same as the pump source cascode
-xmp_rp    n_rp     vbp_pump avdd   avdd sg13_hv_pmos w=7.2u l=140u ng=1   $ same as the pump source
-xmp_fol   avss     d_p      vbp_pump vbp_pump sg13_hv_pmos w=20u l=1u ng=4   $ weak inversion, own well against body effect
-xmp_folb  vbp_pump pu       avdd   avdd sg13_hv_pmos w=10u  l=10u  ng=10  $ 0.5 uA follower bias
+xmp_rp    d_p      rp_gate  avdd   avdd sg13_hv_pmos w=4.8u l=210u ng=1   $ same as the pump source
+xmp_fol   avss     d_p      vbp_ref vbp_ref sg13_hv_pmos w=20u l=1u ng=4  $ weak inversion, own well against body effect
+xmp_folb  vbp_ref  pu       avdd   avdd sg13_hv_pmos w=10u  l=10u  ng=10  $ 0.5 uA follower bias
 xc_dp     avdd     d_p      avdd   avdd sg13_hv_pmos w=20u  l=35u  ng=1   $ about 3 pF, no overshoot at any corner
+
+* loop probe for the bias_loops bench, a wire in operation
+vloop_p   vbp_ref  rp_gate  0
+iloop_p   avss     rp_gate  0
+
+* PMOS pump gate filter
+* The pump would copy the reference's own noise 1:1, so its gate sees vbp_ref through about
+* 1 GOhm and 10 pF, a corner near 15 Hz. A weak-inversion device sets that value: xmp_fgp takes
+* 50 nA at 200 squares, so xmp_flt at the same gate voltage conducts about 25 pA, and
+* 1/gds = Ut/25 pA. A longer one left the operating point without a solution.
+* The bypass closes while bias_ok is low, so the pump gate charges at start-up in microseconds.
+xmp_fgp   fg_p     fg_p     vbp_ref avdd sg13_hv_pmos w=200u l=1u ng=20  $ deep weak inversion
+xmn_fgp   fg_p     iref     avss   avss sg13_hv_nmos w=1u   l=10u  ng=1   $ 1 unit, 50 nA
+xmp_flt   vbp_pump fg_p     vbp_ref avdd sg13_hv_pmos w=0.5u l=5u ng=1   $ 1/2000 of xmp_fgp, about 1 GOhm
+xc_fp     avdd     vbp_pump avdd   avdd sg13_hv_pmos w=20u  l=60u  ng=1   $ about 5.5 pF beside the 4.6 pF of pump gate
+xmp_byp   vbp_pump bias_ok  vbp_ref avdd sg13_hv_pmos w=1u  l=0.5u ng=1  $ small, for little charge at release
 
 * vcp_pump generator
 xmn_fg    n_fg     iref     avss   avss sg13_hv_nmos w=1u   l=10u  ng=1   $ 1 unit, 50 nA
 xmn_fgc   vcp_pump vcn      n_fg   avss sg13_hv_nmos w=1u   l=5u   ng=1   $ cascode density
-xmp_vcpb  n_vcp    n_vcp    avdd   avdd sg13_hv_pmos w=2u   l=2u   ng=1   $ about 0.65 V across the pump source
+xmp_vcpb  n_vcp    n_vcp    avdd   avdd sg13_hv_pmos w=1u   l=10u  ng=1   $ 0.7 to 0.9 V across the pump source, 0.4 V above saturation
 xmp_vcpc  vcp_pump vcp_pump n_vcp  avdd sg13_hv_pmos w=4u   l=10u  ng=1   $ same as the pump source cascode
 
 * NMOS pump reference
-* It is fed by a full copy of the pump source, so that the sink follows the source.
-* A follower drives vbn_pump for the same reason as on vbp_pump.
-xmp_cp    n_cp     vbp_pump avdd   avdd sg13_hv_pmos w=7.2u l=140u ng=1   $ same as the pump source
-xmp_cpc   d_n      vcp_pump n_cp   avdd sg13_hv_pmos w=4u   l=10u  ng=1   $ same as the pump source cascode
-xmn_rnc   d_n      vcn_pump n_rn   avss sg13_hv_nmos w=2u   l=10u  ng=1   $ same as the pump sink cascode
-xmn_rn    n_rn     vbn_pump avss   avss sg13_hv_nmos w=4u   l=250u ng=1   $ same as the pump sink
-xmn_fol   avdd     d_n      vbn_pump avss sg13_hv_nmos w=20u  l=1u   ng=4   $ weak inversion, low gate-source drop
-xmn_folb  vbn_pump iref     avss   avss sg13_hv_nmos w=10u  l=10u  ng=10  $ 10 units, 0.5 uA follower bias
+* Its feed comes straight from the utility mirror, so that it conducts from the moment iref
+* arrives rather than waiting for the PMOS reference. A follower drives vbn_ref.
+xmp_fn    d_n      pu       avdd   avdd sg13_hv_pmos w=1u   l=10u  ng=1   $ half the utility finger, 50 nA
+xmn_rn    d_n      rn_gate  avss   avss sg13_hv_nmos w=2.6u l=385u ng=1   $ same as the pump sink
+xmn_fol   avdd     d_n      vbn_ref avss sg13_hv_nmos w=20u  l=1u   ng=4  $ weak inversion, low gate-source drop
+xmn_folb  vbn_ref  iref     avss   avss sg13_hv_nmos w=10u  l=10u  ng=10  $ 10 units, 0.5 uA follower bias
 xc_dn     avss     d_n      avss   avss sg13_hv_nmos w=20u  l=35u  ng=1   $ about 3 pF, no overshoot at any corner
+
+* loop probe for the bias_loops bench, a wire in operation
+vloop_n   vbn_ref  rn_gate  0
+iloop_n   avss     rn_gate  0
+
+* NMOS pump gate filter, the same as on the PMOS side
+xmp_fgn   fg_n     pu       avdd   avdd sg13_hv_pmos w=1u   l=10u  ng=1   $ half the utility finger, 50 nA
+xmn_fgn   fg_n     fg_n     vbn_ref avss sg13_hv_nmos w=200u l=1u  ng=20  $ deep weak inversion
+xmn_flt   vbn_pump fg_n     vbn_ref avss sg13_hv_nmos w=0.5u l=15u ng=1  $ 1/6000 of xmn_fgn, about 1 GOhm
+xc_fn     avss     vbn_pump avss   avss sg13_hv_nmos w=20u  l=60u  ng=1   $ about 5.5 pF beside the 4.6 pF of pump gate
+xmn_byp   vbn_pump ok_2     vbn_ref avss sg13_hv_nmos w=0.5u l=0.5u ng=1 $ small, for little charge at release
 
 * vcn_pump generator
 xmp_vcnp  vcn_pump pu       avdd   avdd sg13_hv_pmos w=1u   l=10u  ng=1   $ half the utility finger, 50 nA
 xmn_vcnpc vcn_pump vcn_pump n_vcnp avss sg13_hv_nmos w=2u   l=10u  ng=1   $ same as the pump sink cascode
-xmn_vcnpb n_vcnp   n_vcnp   avss   avss sg13_hv_nmos w=2u   l=2u   ng=1   $ about 0.6 V across the pump sink
+xmn_vcnpb n_vcnp   n_vcnp   avss   avss sg13_hv_nmos w=1u   l=20u  ng=1   $ 0.6 to 0.8 V across the pump sink, 0.25 V above saturation
 
 * bias_ok detector
 xmn_ok    ok_n     iref     avss   avss sg13_hv_nmos w=10u  l=10u  ng=10  $ 10 units, 0.5 uA

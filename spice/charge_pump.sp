@@ -13,12 +13,19 @@ xmp_inv2  osc_hv osc_b    avdd   avdd sg13_hv_pmos w=4u   l=0.5u ng=2  $ a few n
 xmn_inv2  osc_hv osc_b    avss   avss sg13_hv_nmos w=2u   l=0.5u ng=1  $ a few ns into Coff and the shifter
 
 * source
-xmp_src   n_src  vbp_pump avdd   avdd sg13_hv_pmos w=7.2u l=140u ng=1  $ W*L 1008 um2 for flicker, gm/Id near 7
-xmp_srcc  src    vcp_pump n_src  avdd sg13_hv_pmos w=4u   l=10u  ng=1  $ cascode, matches the reference
+xmp_src   n_src  vbp_pump avdd   avdd sg13_hv_pmos w=4.8u l=210u ng=1  $ W*L 1008 um2 for flicker, gm/Id near 4.5 for white noise
+xmp_srcc  src    vcp_pump n_src  avdd sg13_hv_pmos w=4u   l=10u  ng=1  $ cascode
+xc_src    avdd   n_src    avdd   avdd sg13_hv_pmos w=20u  l=10u  ng=1  $ about 1 pF, see below
 
 * sink
-xmn_snkc  snk    vcn_pump n_snk  avss sg13_hv_nmos w=2u   l=10u  ng=1  $ cascode, matches the reference
-xmn_snk   n_snk  vbn_pump avss   avss sg13_hv_nmos w=4u   l=250u ng=1  $ W*L 1000 um2 for flicker, gm/Id near 7
+xmn_snkc  snk    vcn_pump n_snk  avss sg13_hv_nmos w=2u   l=10u  ng=1  $ cascode
+xc_snk    avss   n_snk    avss   avss sg13_hv_nmos w=20u  l=10u  ng=1  $ about 1 pF, see below
+xmn_snk   n_snk  vbn_pump avss   avss sg13_hv_nmos w=2.6u l=385u ng=1  $ W*L 1001 um2 for flicker, gm/Id near 4.5 for white noise
+
+* The nodes between the long devices and their cascodes float while the pump gates are still
+* at their rails at start-up. When the 1000 um2 channel then forms, its quasi-static drain
+* charge of about 0.5 pC is drawn from that node. On a few fF of junction it went 1.7 V below
+* ground and the transient stopped, so each node carries about 1 pF.
 
 * steering, osc_hv high sinks from vg and sources into vcm
 xmp_sw_vg vg     osc_hv   src    avdd sg13_hv_pmos w=0.5u l=0.5u ng=1  $ small for low injection at vg
