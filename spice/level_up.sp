@@ -20,6 +20,16 @@ xp_b b a avdd avdd sg13_hv_pmos w=0.3u l=3u ng=1             ; same as xp_a
 xn_keep b a avss avss sg13_hv_nmos w=1u l=0.45u ng=1         ; wins over xp_b once a passes 1 V
 xc_keep a avdd cap_cmim w=6u l=6u                            ; 54 fF, about 3x the rest of node a
 
+* dvdd loss
+* Without dvdd neither pull-down is driven and the latch would keep a high output. Node lost then
+* rises and xn_lost pulls b low, which returns out to low whatever in was. While dvdd is up the
+* two diode drops hold xp_sense below threshold, so the idle current stays at a few nA.
+xp_drop1 s1 s1 avdd avdd sg13_hv_pmos w=0.3u l=8u ng=1       ; long: 3 nA idle at ff, 85 C, yet 0.7 nA into lost at ss, -20 C
+xp_drop2 s2 s2 s1 avdd sg13_hv_pmos w=0.3u l=8u ng=1         ; same as xp_drop1
+xp_sense lost dvdd s2 avdd sg13_hv_pmos w=0.3u l=2u ng=1     ; short, so lost takes the charge on s2 as soon as dvdd drops
+xn_sense lost dvdd avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; unit, holds lost low while dvdd is above 0.6 V
+xn_lost b lost avss avss sg13_hv_nmos w=1u l=0.45u ng=1      ; same as xn_keep
+
 * output
 xn_out out a avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1      ; a few fF of switch driver gates
 xp_out out a avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1

@@ -102,26 +102,23 @@ xn_cmoff2 cm_off cm_off_n avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xp_cmoff2 cm_off cm_off_n avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 
 * break-before-make delays
-* Each line holds the closing switch off for about 55 ns after the opening one has reached its
-* rails, at every corner. The NAND3 also takes the undelayed signal, so a switch that starts
-* to close locks the other one out at once, even after a pulse shorter than the line.
-xn_dcm1 dcm1 cm_off avss avss sg13_hv_nmos w=0.5u l=10u ng=1         ; long L sets about 13 ns a stage
-xp_dcm1 dcm1 cm_off avdd avdd sg13_hv_pmos w=1u l=10u ng=1
-xn_dcm2 dcm2 dcm1 avss avss sg13_hv_nmos w=0.5u l=10u ng=1
-xp_dcm2 dcm2 dcm1 avdd avdd sg13_hv_pmos w=1u l=10u ng=1
-xn_dcm3 dcm3 dcm2 avss avss sg13_hv_nmos w=0.5u l=10u ng=1
-xp_dcm3 dcm3 dcm2 avdd avdd sg13_hv_pmos w=1u l=10u ng=1
-xn_dcm4 cm_off_dly dcm3 avss avss sg13_hv_nmos w=0.5u l=10u ng=1
-xp_dcm4 cm_off_dly dcm3 avdd avdd sg13_hv_pmos w=1u l=10u ng=1
+* Each line holds the closing switch off for about 30 ns after the opening one has reached its
+* rails, at every corner. The NAND3 also takes the undelayed signal, so a switch that starts to
+* close locks the other one out at once, even after a pulse shorter than the line. A long inverter
+* ramps a MIM capacitor at nearly constant current and a short one squares the ramp, so each line
+* has one slow node. Four slow inverter stages cost the whole-circuit transient about 1800 time
+* points a period.
+xn_dcm1 dcm1 cm_off avss avss sg13_hv_nmos w=0.5u l=10u ng=1         ; about 10 uA into the ramp
+xp_dcm1 dcm1 cm_off avdd avdd sg13_hv_pmos w=1.5u l=10u ng=1         ; 3x for the PMOS mobility
+xc_dcm dcm1 avss cap_cmim w=12.6u l=12.6u                            ; 0.24 pF ramp
+xn_dcm2 cm_off_dly dcm1 avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xp_dcm2 cm_off_dly dcm1 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 
 xn_dsig1 dsig1 sig_off avss avss sg13_hv_nmos w=0.5u l=10u ng=1
-xp_dsig1 dsig1 sig_off avdd avdd sg13_hv_pmos w=1u l=10u ng=1
-xn_dsig2 dsig2 dsig1 avss avss sg13_hv_nmos w=0.5u l=10u ng=1
-xp_dsig2 dsig2 dsig1 avdd avdd sg13_hv_pmos w=1u l=10u ng=1
-xn_dsig3 dsig3 dsig2 avss avss sg13_hv_nmos w=0.5u l=10u ng=1
-xp_dsig3 dsig3 dsig2 avdd avdd sg13_hv_pmos w=1u l=10u ng=1
-xn_dsig4 sig_off_dly dsig3 avss avss sg13_hv_nmos w=0.5u l=10u ng=1
-xp_dsig4 sig_off_dly dsig3 avdd avdd sg13_hv_pmos w=1u l=10u ng=1
+xp_dsig1 dsig1 sig_off avdd avdd sg13_hv_pmos w=1.5u l=10u ng=1
+xc_dsig dsig1 avss cap_cmim w=12.6u l=12.6u
+xn_dsig2 sig_off_dly dsig1 avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xp_dsig2 sig_off_dly dsig1 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 
 * line loads to the sampler and to the reset switches
 xw_sin s_in avss cparasitic c=20f
