@@ -1,10 +1,10 @@
 # Readout builds, benches and sign-off
 CONFIG := signoff/readout.toml
 CORNER ?= tt
-SEGMENT_PERIODS := 4
-BENCHES := startup loop comparator charge_pump bias sampler shifters
+SEGMENT_PERIODS := 2
+BENCHES := startup loop comparator charge_pump bias bias_loops sampler shifters rules
 
-.PHONY: rtl layout pictures convert $(BENCHES) unit signoff test clean
+.PHONY: rtl layout extracted pictures crossings convert $(BENCHES) unit signoff test clean
 
 rtl: build/rtl/sequencer_p$(SEGMENT_PERIODS)
 
@@ -22,6 +22,14 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 
+# extraction of the drawn core with its parallel fingers merged, for the whole-circuit benches
+extracted: $(LAYOUT_CELLS:%=build/extracted/merged/%.spice)
+
+build/extracted/merged/%.spice: build/layout/%.gds layout/merge_fingers.py
+	signoff extract signoff/core.toml $*
+	mkdir -p build/extracted/merged
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
+
 # layout pictures in doc/, from the built GDS
 pictures: layout
 	for cell in $(LAYOUT_CELLS); do \
@@ -29,17 +37,23 @@ pictures: layout
 			-rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png; \
 	done
 
-convert: rtl
-	signoff sim $(CONFIG) convert --corner $(CORNER)
+# one nominal conversion of -2, 25 and 50 mV, without the mismatch samples
+convert: rtl extracted
+	signoff sim $(CONFIG) convert --corner $(CORNER) --samples 0 --out build/convert
+	@grep '^cycle' build/convert/spec/convert/$(CORNER)/post.log
 
-$(BENCHES):
+$(BENCHES): rtl extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 unit:
 	python3 -m pytest -q tests
 
+# each block's shortest bench at the crossings, once, outside CI; writes doc/crossings.md
+crossings: rtl extracted
+	python3 crossings/run.py
+
 # every configuration in signoff/, whole
-signoff: rtl
+signoff: rtl extracted
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || status=1; \
 	done; exit $$status

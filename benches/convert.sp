@@ -2,7 +2,7 @@ Readout conversion of three inputs with the sequencer in d_cosim
 .include $ROOT/spice/integrator.sp
 .include $ROOT/spice/readout.sp
 
-.param tstop=11m
+.param tstop=8m
 
 * supplies
 vavdd avdd 0 pwl(0 0 10u {vdd})
@@ -34,7 +34,7 @@ cosc osc 0 10f
 * Equal thresholds, so that the bridge never passes X, which Verilog would take as an extra edge
 .model to_logic adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd}
 .model to_pins dac_bridge out_low=0 out_high={dvdd} t_rise=2n t_fall=2n
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_p4"]
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_p2"]
 
 * input steps after each signal group: a ripple counter on sel_x falling
 ainv x_d x_n invert
@@ -45,18 +45,36 @@ abr_step [q0 q1] [step0 step1] to_step
 .model flop d_dff ic=0
 .model to_step dac_bridge out_low=0 out_high=1 t_rise=1u t_fall=1u
 
+* run length: a ripple counter of osc rises stops the run at the 38th, one period past the 37
+* rises that three cycles of six two-period segments need
+aflopc0 c0_n osc_d NULL NULL c0 c0_n flop
+aflopc1 c1_n c0_n NULL NULL c1 c1_n flop
+aflopc2 c2_n c1_n NULL NULL c2 c2_n flop
+aflopc3 c3_n c2_n NULL NULL c3 c3_n flop
+aflopc4 c4_n c3_n NULL NULL c4 c4_n flop
+aflopc5 c5_n c4_n NULL NULL c5 c5_n flop
+adone [c1 c2 c5] done_d count38
+abr_done [done_d] [done] to_done
+.model count38 d_and
+.model to_done dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+
 xdut avdd 0 dvdd iref vcm inp refp sel_ref sel_x rst_n osc readout
 
-.tran 1u {tstop}
+* The time step stays under the comparator's 0.6 us decision. Taken in one 1 us step, a decision
+* left the transient without a solution at some corners.
+.tran 0.2u {tstop}
 .control
-save osc sel_ref sel_x rst_n dvdd emf vcm_src refp_src vavdd#branch
+stop when v(done) > 0.5
+save osc sel_ref sel_x rst_n dvdd emf vcm_src refp_src vavdd#branch xdut.xsampler.plate done
 run
 rusage totiter
+rusage time
 let vx = v(emf) - v(vcm_src)
 let vref = v(refp_src) - v(vcm_src)
 let iavdd = -i(vavdd)
 set wr_singlescale
 set wr_vecnames
-wrdata convert.txt osc sel_ref sel_x rst_n dvdd vx vref iavdd
+let plate = v(xdut.xsampler.plate)
+wrdata convert.txt osc sel_ref sel_x rst_n dvdd vx vref iavdd plate
 .endc
 .end

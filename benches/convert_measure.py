@@ -12,7 +12,35 @@ from measure import MeasureError, crossings, edges_inside, level_at, main, mean_
 # (sel_ref, sel_x) of the six segments of a cycle
 SEGMENT_CODES = [(0, 0), (1, 0), (0, 1), (0, 1), (1, 0), (0, 0)]
 OFFSET, REFERENCE, SIGNAL = (0, 0), (1, 0), (0, 1)
-COLUMNS = ["time", "osc", "sel_ref", "sel_x", "rst_n", "dvdd", "vx", "vref", "iavdd"]
+COLUMNS = ["time", "osc", "sel_ref", "sel_x", "rst_n", "dvdd", "vx", "vref", "iavdd", "plate"]
+# signal steps smaller than this leave too little to fit a settling time constant to
+SETTLING_STEP = 10e-3
+
+
+def settling_tau(time, value, start, stop, step):
+    """Time constant of the approach to the value near stop, fitted on the tail between 30% and 2%
+    of the input step. The value is taken a little before stop, clear of the edge. The tail starts
+    once the error stays under 30% of the step, which leaves out the kick that the offset dump gives
+    vg, and through Cs the floating plate, at the edge. The plate must first sit a step away."""
+    end = start + 0.95 * (stop - start)
+    inside = (time > start) & (time < end)
+    if np.count_nonzero(inside) < 5:
+        raise MeasureError(f"too few points between {start:g} and {stop:g} s")
+    final = level_at(time, value, end)
+    t = time[inside]
+    error = np.abs(value[inside] - final)
+    if error[0] < 0.5 * abs(step):
+        raise MeasureError(f"the plate starts {error[0] * 1e3:.3g} mV from its end at {start:g} s, "
+                           f"not the {abs(step) * 1e3:.3g} mV step")
+    above = np.nonzero(error >= 0.3 * abs(step))[0]
+    tail = np.arange(above[-1] + 1, t.size)
+    tail = tail[error[tail] > 0.02 * abs(step)]
+    if tail.size < 3 or np.any(np.diff(tail) != 1):
+        raise MeasureError(f"the plate does not settle steadily after {start:g} s")
+    slope = np.polyfit(t[tail], np.log(error[tail]), 1)[0]
+    if slope >= 0:
+        raise MeasureError(f"the step at {start:g} s does not settle")
+    return -1 / slope
 
 
 def measure(folder, periods, cycles):
@@ -49,7 +77,7 @@ def measure(folder, periods, cycles):
     length = np.diff(rise)
 
     figures = []
-    errors, offsets, references = [], [], []
+    errors, offsets, references, taus = [], [], [], []
     for cycle in range(cycles):
         mean = {}
         for target in (OFFSET, REFERENCE, SIGNAL):
@@ -62,6 +90,9 @@ def measure(folder, periods, cycles):
             if target == SIGNAL:
                 vx = level_at(time, wave["vx"], middle[chosen])
                 vref = level_at(time, wave["vref"], middle[chosen])
+                if abs(float(np.mean(vx))) >= SETTLING_STEP:
+                    taus += [settling_tau(time, wave["plate"], rise[k], fall_after[k], float(np.mean(vx)))
+                             for k in chosen]
         if np.ptp(vx) > 1e-6 or np.ptp(vref) > 1e-6:
             raise MeasureError(f"the input moved during the signal segments of cycle {cycle + 1}")
         vx_true, vref_true = float(np.mean(vx)), float(np.mean(vref))
@@ -73,6 +104,12 @@ def measure(folder, periods, cycles):
         offsets.append(mean[OFFSET])
         references.append(mean[REFERENCE])
         figures += [("vx_in_mv", vx_true * 1e3), ("vx_out_mv", vx_read * 1e3)]
+        print(f"cycle {cycle + 1}: {vx_true * 1e3:8.3f} mV in, {vx_read * 1e3:8.3f} mV out, "
+              f"periods {mean[OFFSET] * 1e6:.2f}, {mean[REFERENCE] * 1e6:.2f} and {mean[SIGNAL] * 1e6:.2f} us")
+
+    if not taus:
+        raise MeasureError(f"no signal step of {SETTLING_STEP * 1e3:g} mV or more to measure the sampler settling on")
+    half_high = float(np.min(fall_after - rise[:-1]))
 
     supply = mean_over(time, wave["iavdd"], rise[0], rise[-1])
     figures += [
@@ -82,6 +119,9 @@ def measure(folder, periods, cycles):
         ("period_fs_us", float(np.mean(references)) * 1e6),
         ("period_step_us", (float(np.mean(references)) - float(np.mean(offsets))) * 1e6),
         ("select_changes_high", changes_high),
+        ("tau_s_us", max(taus) * 1e6),
+        ("half_period_min_us", half_high * 1e6),
+        ("half_period_taus", half_high / max(taus)),
     ]
     return figures
 

@@ -40,5 +40,11 @@ vs_cm s_cm 0 {vdd}
 vs_cm_b s_cm_b 0 0
 
 * loop gain measurement, shared with benches/ota_loop.sp
+* OTA copy for its transconductance, bench bias at the nominal 4 uA, output held at vcm
+igm_bias gm_bias 0 4u
+xota_gm avdd 0 gm_inm vcm gm_out gm_bias ota
+vgm_in gm_inm vcm dc 0 ac 1
+vgm_out gm_out 0 1.2
+
 .include $ROOT/benches/loop_gain.inc
 .end

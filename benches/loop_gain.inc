@@ -1,6 +1,7 @@
 * Integrator loop gain by Middlebrook's double injection, with the sampler plate on vcm and on inp
 * The deck opens the loop with vprobe (ota_out to vint) and iprobe (into vint), and sets the
-* plate selects vs_cm, vs_cm_b, vs_in and vs_in_b for the plate on vcm.
+* plate selects vs_cm, vs_cm_b, vs_in and vs_in_b for the plate on vcm. A copy of the OTA with its
+* output held by vgm_out and 1 V ac on its input gives the transconductance.
 .control
 * operating point window around vcm, V
 let window = 0.05
@@ -41,6 +42,12 @@ foreach position vcm inp
   set voltage_run = $curplot
   let vx = v(vint)
   let vy = v(ota_out)
+
+  * transconductance of the OTA copy at 1 kHz
+  if $on_vcm = 0
+    let ota_gm_ms = abs(i(vgm_out)[0])*1e3
+    echo "ota_gm_ms = $&ota_gm_ms"
+  end
 
   * current injection
   alter vprobe acmag = 0

@@ -54,11 +54,13 @@ xp_gob1 gob_mid go_in avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
 xp_gob2 go_b go_ref gob_mid avdd sg13_hv_pmos w=2u l=0.4u ng=1
 
 * inp switch: closes only while the vcm switch is open now and has been for the delay
+* Each line and gate between an osc edge and a switch costs the whole-circuit transient about 80 time
+* points a period, so the decode takes s_cm_b and the select gates as they are, with no buffers.
 xn_in1 in_n go_in in_m1 avss sg13_hv_nmos w=1.5u l=0.45u ng=1
-xn_in2 in_m1 cm_off in_m2 avss sg13_hv_nmos w=1.5u l=0.45u ng=1
+xn_in2 in_m1 s_cm_b in_m2 avss sg13_hv_nmos w=1.5u l=0.45u ng=1
 xn_in3 in_m2 cm_off_dly avss avss sg13_hv_nmos w=1.5u l=0.45u ng=1
 xp_in1 in_n go_in avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
-xp_in2 in_n cm_off avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
+xp_in2 in_n s_cm_b avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 xp_in3 in_n cm_off_dly avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 xn_sin s_in in_n avss avss sg13_hv_nmos w=1u l=0.45u ng=1            ; 2x unit for two switch gates and the line
 xp_sin s_in in_n avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
@@ -67,23 +69,21 @@ xp_sinb s_in_b s_in avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
 
 * refp switch
 xn_ref1 ref_n go_ref ref_m1 avss sg13_hv_nmos w=1.5u l=0.45u ng=1
-xn_ref2 ref_m1 cm_off ref_m2 avss sg13_hv_nmos w=1.5u l=0.45u ng=1
+xn_ref2 ref_m1 s_cm_b ref_m2 avss sg13_hv_nmos w=1.5u l=0.45u ng=1
 xn_ref3 ref_m2 cm_off_dly avss avss sg13_hv_nmos w=1.5u l=0.45u ng=1
 xp_ref1 ref_n go_ref avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
-xp_ref2 ref_n cm_off avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
+xp_ref2 ref_n s_cm_b avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 xp_ref3 ref_n cm_off_dly avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 xn_sref s_ref ref_n avss avss sg13_hv_nmos w=1u l=0.45u ng=1
 xp_sref s_ref ref_n avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
 xn_srefb s_ref_b s_ref avss avss sg13_hv_nmos w=1u l=0.45u ng=1
 xp_srefb s_ref_b s_ref avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
 
-* both signal switches open
-xn_sig1 sig_off_n s_in_b sig_mid avss sg13_hv_nmos w=1u l=0.45u ng=1 ; NAND2, series NMOS at 2x
-xn_sig2 sig_mid s_ref_b avss avss sg13_hv_nmos w=1u l=0.45u ng=1
-xp_sig1 sig_off_n s_in_b avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
-xp_sig2 sig_off_n s_ref_b avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
-xn_sig sig_off sig_off_n avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xp_sig sig_off sig_off_n avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
+* both signal switches open, NOR of the two gates
+xn_sig1 sig_off s_in avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xn_sig2 sig_off s_ref avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xp_sig1 sig_mid s_in avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1       ; series PMOS at 2x
+xp_sig2 sig_off s_ref sig_mid avdd sg13_hv_pmos w=2u l=0.4u ng=1
 
 * vcm switch: closes only while both signal switches are open now and have been for the delay
 xn_cm1 cm_n go_b cm_m1 avss sg13_hv_nmos w=1.5u l=0.45u ng=1
@@ -96,10 +96,6 @@ xn_scm s_cm cm_n avss avss sg13_hv_nmos w=1u l=0.45u ng=1
 xp_scm s_cm cm_n avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
 xn_scmb s_cm_b s_cm avss avss sg13_hv_nmos w=1u l=0.45u ng=1
 xp_scmb s_cm_b s_cm avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
-xn_cmoff cm_off_n s_cm_b avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1  ; buffer keeps the delay line off the output
-xp_cmoff cm_off_n s_cm_b avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
-xn_cmoff2 cm_off cm_off_n avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xp_cmoff2 cm_off cm_off_n avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 
 * break-before-make delays
 * Each line holds the closing switch off for about 30 ns after the opening one has reached its
@@ -108,8 +104,8 @@ xp_cmoff2 cm_off cm_off_n avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 * ramps a MIM capacitor at nearly constant current and a short one squares the ramp, so each line
 * has one slow node. Four slow inverter stages cost the whole-circuit transient about 1800 time
 * points a period.
-xn_dcm1 dcm1 cm_off avss avss sg13_hv_nmos w=0.5u l=10u ng=1         ; about 10 uA into the ramp
-xp_dcm1 dcm1 cm_off avdd avdd sg13_hv_pmos w=1.5u l=10u ng=1         ; 3x for the PMOS mobility
+xn_dcm1 dcm1 s_cm_b avss avss sg13_hv_nmos w=0.5u l=10u ng=1         ; about 10 uA into the ramp
+xp_dcm1 dcm1 s_cm_b avdd avdd sg13_hv_pmos w=1.5u l=10u ng=1         ; 3x for the PMOS mobility
 xc_dcm dcm1 avss cap_cmim w=12.6u l=12.6u                            ; 0.24 pF ramp
 xn_dcm2 cm_off_dly dcm1 avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xp_dcm2 cm_off_dly dcm1 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1

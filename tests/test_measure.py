@@ -33,8 +33,10 @@ def square(time, rises, falls):
 
 
 def conversion(path, inputs, periods=2, offset=100e-6, gain=800e-6 / VREF, bias=(0, 0, 0),
-               select_delay=5e-9, supply=100e-6):
-    """Ideal oscillator: each period lasts offset + gain * V, half high, selects after each fall."""
+               select_delay=5e-9, supply=100e-6, taus=(2e-6, 2e-6, 2e-6), kick=0.0):
+    """Ideal oscillator: each period lasts offset + gain * V, half high, selects after each fall.
+    The plate settles onto the input with time constant taus[cycle] while osc is high in the
+    signal segments, and sits at 0 otherwise. A kick, decaying ten times faster, rides on the start."""
     lengths, codes, cycle_inputs = [], [], []
     for cycle, vx in enumerate(inputs):
         for segment in range(6):
@@ -49,7 +51,8 @@ def conversion(path, inputs, periods=2, offset=100e-6, gain=800e-6 / VREF, bias=
     falls = rises[:-1] + np.array(lengths) / 2
     marks = np.sort(np.concatenate((rises, rises + EDGE, falls, falls + EDGE, falls + select_delay,
                                     falls + select_delay + EDGE)))
-    time = np.unique(np.concatenate((np.linspace(0, rises[-1] + offset, 4000), marks)))
+    settling = np.concatenate([rise + np.linspace(0, 40e-6, 400) for rise in rises[:-1]])
+    time = np.unique(np.concatenate((np.linspace(0, rises[-1] + offset, 4000), marks, settling)))
 
     # selects follow each segment, changed just after the fall that ends it
     select_ref = np.zeros_like(time)
@@ -62,10 +65,18 @@ def conversion(path, inputs, periods=2, offset=100e-6, gain=800e-6 / VREF, bias=
         select_ref[inside] = DVDD * codes[k][0]
         select_x[inside] = DVDD * codes[k][1]
         vx_wave[inside] = cycle_inputs[k]
+    plate = np.zeros_like(time)
+    for k in range(len(lengths)):
+        if codes[k] == (0, 1):
+            high = (time >= rises[k]) & (time < falls[k])
+            tau = taus[k // (6 * periods)]
+            since = time[high] - rises[k]
+            plate[high] = cycle_inputs[k] * (1 - np.exp(-since / tau)) + kick * np.exp(-since / (tau / 10))
+            plate[high & (time < rises[k] + EDGE)] = 0.0
     write_table(path, {
         "time": time, "osc": square(time, rises, np.append(falls, rises[-1] + offset / 2)), "sel_ref": select_ref, "sel_x": select_x,
         "rst_n": square(time, [10e-6], [1.0]), "dvdd": np.full_like(time, DVDD), "vx": vx_wave,
-        "vref": np.full_like(time, VREF), "iavdd": np.full_like(time, supply)})
+        "vref": np.full_like(time, VREF), "iavdd": np.full_like(time, supply), "plate": plate})
 
 
 def figures(folder, periods=2, cycles=3):
@@ -101,6 +112,29 @@ def test_ideal_conversion_reads_exactly(tmp_path):
     assert result["period_step_us"][0] == pytest.approx(800.0, rel=1e-6)
     assert result["supply_ua"][0] == pytest.approx(100.0, rel=1e-9)
     assert result["select_changes_high"][0] == 0
+    assert result["tau_s_us"][0] == pytest.approx(2.0, rel=0.01)
+    assert result["half_period_min_us"][0] == pytest.approx(34.0, rel=1e-3)
+
+
+def test_settling_takes_the_slowest_cycle_in_either_order(tmp_path):
+    conversion(tmp_path / "convert.txt", [-0.002, 0.025, 0.05], taus=(1e-6, 2e-6, 4e-6))
+    result = figures(tmp_path)
+    assert result["tau_s_us"][0] == pytest.approx(4.0, rel=0.01)
+    conversion(tmp_path / "convert.txt", [-0.002, 0.05, 0.025], taus=(1e-6, 4e-6, 2e-6))
+    result = figures(tmp_path)
+    assert result["tau_s_us"][0] == pytest.approx(4.0, rel=0.01)
+    assert result["half_period_taus"][0] == pytest.approx(result["half_period_min_us"][0] / 4.0, rel=0.01)
+
+
+def test_settling_ignores_the_kick_at_the_edge(tmp_path):
+    conversion(tmp_path / "convert.txt", [-0.002, 0.025, 0.05], kick=0.25)
+    assert figures(tmp_path)["tau_s_us"][0] == pytest.approx(2.0, rel=0.02)
+
+
+def test_plate_that_never_moves_fails(tmp_path):
+    conversion(tmp_path / "convert.txt", [-0.002, 0.025, 0.05], taus=(2e-6, 1.0, 2e-6))
+    with pytest.raises(MeasureError, match="not the 25 mV step"):
+        figures(tmp_path)
 
 
 def test_error_is_the_worst_cycle_in_either_order(tmp_path):
