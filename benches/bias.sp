@@ -61,6 +61,15 @@ let ok_delay_us = (tok-50u)*1e6
 echo "bias_ok_present_v = $&okpresent"
 echo "bias_ok_delay_us = $&ok_delay_us"
 
+* pump gates held by the filter 10 us after release, against their settled references at the end
+let t_held = tok + 10u
+meas tran p_held find v(vbp_pump) at=$&t_held
+meas tran n_held find v(vbn_pump) at=$&t_held
+meas tran p_final avg v(xdut.vbp_ref) from=390u to=400u
+meas tran n_final avg v(xdut.vbn_ref) from=390u to=400u
+let capture_mv = max(abs(p_held - p_final), abs(n_held - n_final))*1e3
+echo "capture_mv = $&capture_mv"
+
 * own supply current and the sinks
 meas tran ibias avg i(vdd_bias) from=390u to=400u
 meas tran iota avg i(vota) from=390u to=400u

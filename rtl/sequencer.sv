@@ -7,7 +7,7 @@
 // lies wholly in one segment. The analog reset follows the sequencer's own reset, so a
 // stray osc edge during an analog reset can never start a segment.
 module sequencer #(
-    parameter int PERIODS = 20
+    parameter int PERIODS = 2
 ) (
     input  logic osc,
     input  logic reset_n,

@@ -27,9 +27,11 @@ xmn_vcnc  vcn      vcn      n_vcn  avss sg13_hv_nmos w=2u   l=5u   ng=1   $ casc
 xmn_vcnb  n_vcn    n_vcn    avss   avss sg13_hv_nmos w=20u  l=1u   ng=4   $ weak inversion, about 0.5 V across the units
 
 * PMOS pump reference
-* A follower drives vbp_ref, so the mirror loop settles on the MOS capacitor at d_p
-* within about 20 us. The transit time of the long devices sets how small that
-* capacitor may be. The reference has no cascode. A cascode left its drain floating
+* A follower drives vbp_ref, so the mirror loop settles on the capacitor at d_p within
+* about 20 us. The transit time of the long devices sets how small that capacitor may be.
+* Half of it goes to each rail, so that avdd's ramp at power-up leaves d_p near avdd/2, within
+* 0.2 V of its level. As one MOS capacitor to avdd, d_p started at avdd, and the 50 nA unit
+* took about 100 us to slew it down. d_n on the NMOS side is split the same way. The reference has no cascode. A cascode left its drain floating
 * while the device was off, and the quasi-static charge of the 1000 um2 channel then pulled
 * that node below ground when it turned on. At 210 um the drain voltage moves the current
 * by well under 0.1%.
@@ -38,7 +40,8 @@ xmn_fpc   d_p      vcn      n_fp   avss sg13_hv_nmos w=1u   l=5u   ng=1   $ casc
 xmp_rp    d_p      rp_gate  avdd   avdd sg13_hv_pmos w=4.8u l=210u ng=1   $ same as the pump source
 xmp_fol   avss     d_p      vbp_ref vbp_ref sg13_hv_pmos w=20u l=1u ng=4  $ weak inversion, own well against body effect
 xmp_folb  vbp_ref  pu       avdd   avdd sg13_hv_pmos w=10u  l=10u  ng=10  $ 0.5 uA follower bias
-xc_dp     avdd     d_p      avdd   avdd sg13_hv_pmos w=20u  l=35u  ng=1   $ about 3 pF, no overshoot at any corner
+xc_dpu    avdd     d_p      cap_cmim w=31.6u l=31.6u                      $ 1.5 pF to each rail, see below
+xc_dpd    d_p      avss     cap_cmim w=31.6u l=31.6u
 
 * loop probe for the bias_loops bench, a wire in operation
 vloop_p   vbp_ref  rp_gate  0
@@ -69,7 +72,8 @@ xmp_fn    d_n      pu       avdd   avdd sg13_hv_pmos w=1u   l=10u  ng=1   $ half
 xmn_rn    d_n      rn_gate  avss   avss sg13_hv_nmos w=2.6u l=385u ng=1   $ same as the pump sink
 xmn_fol   avdd     d_n      vbn_ref avss sg13_hv_nmos w=20u  l=1u   ng=4  $ weak inversion, low gate-source drop
 xmn_folb  vbn_ref  iref     avss   avss sg13_hv_nmos w=10u  l=10u  ng=10  $ 10 units, 0.5 uA follower bias
-xc_dn     avss     d_n      avss   avss sg13_hv_nmos w=20u  l=35u  ng=1   $ about 3 pF, no overshoot at any corner
+xc_dnu    avdd     d_n      cap_cmim w=31.6u l=31.6u                      $ 1.5 pF to each rail, as on d_p
+xc_dnd    d_n      avss     cap_cmim w=31.6u l=31.6u
 
 * loop probe for the bias_loops bench, a wire in operation
 vloop_n   vbn_ref  rn_gate  0

@@ -58,6 +58,23 @@ diode ratio is 2, which gives 49 to 55 mV over the three corners (comparator ben
 devices lies inside it. Halving the reference devices for speed gave 7% source to sink mismatch, so
 they keep the pump's own geometry.
 
+**The pump copied its reference's noise.** The followers drove the pump gates directly, so the noise of
+the reference chain (the 50 nA units in weak inversion, the reference device and its feed) reached Ich
+1:1, and the charge current's white noise was about κ = 1.7 times its shot noise. The pump gates now
+see the follower outputs through a weak-inversion device of about 1 GΩ with 10 pF, a corner of 10 to
+40 Hz, and a switch bypasses that filter while bias_ok is low so that start-up stays fast. That left
+κ = 0.28 at tt, of which the pump device itself gave 0.25 at gm/Id 6.8. The pump devices now run at
+gm/Id near 4.5 (4.8/210 µm and 2.6/385 µm, the same gate area), and their cascode biases were raised to
+keep 0.25 V above saturation. κ reads 0.21 to 0.25 (charge_pump bench, three corners).
+
+**A 10 GΩ filter left no operating point.** With the filter device at 1/20000 of its bias diode every
+operating point failed gmin and source stepping and fell back to a transient op, which left bias_ok
+low. At 1/2000 (PMOS) and 1/6000 (NMOS), about 1 GΩ, the operating point converges at every corner.
+
+**.noise stopped with "too many iterations".** The noise input source had no AC value. With `ac 1` on
+iref the analysis runs. Closed hv switches were checked first: a 0.5/0.5 µm switch gives 1.73 pA/√Hz
+against the 1.72 pA/√Hz of 4kT/Ron.
+
 **Transients stalled at node iref.** At ss_cold the block benches stopped with "timestep too small" at
 node iref when the comparator flipped. The root cause was not found. chgtol=1e-16 in the sign-off
 options avoids it.
@@ -70,7 +87,10 @@ below vcm, and osc_hv rose at once. That false edge started a segment, and vint 
 500 µs before the oscillation settled. With a 100 µs delay the first edge was a true crossing, but the
 first period was still 24 µs long because the pump sink had not settled. bias_ok now charges 6.9 pF
 with a 50 nA copy of iref, so it rises about 200 µs after iref. The first period is then within
-0.01% of the next (tt, a 2.5 ms copy of the convert deck with more probes).
+0.01% of the next (tt, a 2.5 ms copy of the convert deck with more probes). With the filtered pump gates the
+references settle within 1 mV by about 125 µs at every corner, so xc_dly is now 4.9 pF and bias_ok
+rises about 140 µs after iref. Start-up reads 2.36 to 2.42 periods at the three corners and the
+shifter crossing (startup bench).
 
 **The sequencer counted every falling edge twice.** An adc_bridge with in_low below in_high passes X
 between 0 and 1, and Verilog takes both 1 to X and X to 0 as falling edges, so segments were two
@@ -80,19 +100,34 @@ periods long. The bridge now has equal thresholds.
 chgtol=1e-16. ngspice cuts trtol to 1 when XSPICE devices are present, which doubled the time steps.
 xtrtol=3 restores half of that, while 5 and 7 stop with "timestep too small" at the first osc edge.
 
-**Convert bench CPU time.** A period costs about 3,400 time points (11,000 iterations), most of them
-in the 200 ns after each osc edge and in the comparator decision. The whole convert run (11 ms) takes
-about 20 minutes of CPU against the 4 minutes planned. This is not solved yet.
+**Start-up and convert runs stopped with "timestep too small".** The stop came while the pump gates were
+still slewing. Between the 1000 µm² reference device and its cascode the node floated while the device
+was off, because the cascode had cut off. When the channel formed, its quasi-static drain charge of
+about 0.5 pC came out of that node, which went to −1.7 V, and the solver failed. The node between each
+pump device and its cascode did the same. The reference devices lost their cascodes (at L = 210 and
+385 µm the drain voltage moves the current by well under 0.1%), the pump's two nodes carry about 1 pF
+each, and the sink reference is fed from the utility mirror, so that it conducts as soon as iref
+arrives. The runs then stopped later, at a comparator decision taken in a single 1 µs step, and with a
+0.5 µs or 0.2 µs maximum step they finish. We did not find the device whose evaluation fails in that
+step. The long transients (convert and startup) now take a 0.2 µs maximum step, under the comparator's
+0.6 µs decision, and the block benches already used 200 ns or less.
 
-**Start-up bench stops.** With every supply and iref ramped together, the transient stops with
-"timestep too small" at node iref about 68 µs after power-up, when the pump references close their
-follower loops. Neither gear order, rshunt, gmin nor looser tolerances helped. MIM capacitors in place
-of the MOS capacitors at d_p and d_n moved the stop later but did not remove it, so they were not
-kept. The same stop ends the convert runs at ff_hot and of mismatch sample 2. This is not solved yet.
+**Convert bench CPU time.** The time points were traced to the nodes that set the step. An offset
+period costs about 1000 points, mostly in the comparator decision and the chain from o2 through the
+NOR to osc_hv and osc. A period that moves the plate cost 3000, because each break-before-make line had
+four long-L inverters with slow edges, about 1800 points a period. Each line is now one long inverter
+ramping a MIM capacitor and one short inverter (2300 points), and the decode lost its buffers (about
+10% more). The extracted core had one transistor per finger, 225 in all, which made every iteration
+1.75 times slower than the schematic. layout/merge_fingers.py merges the parallel fingers, and the
+readout's benches simulate that netlist. With segments of two periods and a stop at the 38th osc rise
+the run simulates about 5 ms instead of 11 ms.
 
-## Open
+## Level shifters, continued
 
-**dvdd lost after a logic input was high.** level_up holds its output high when dvdd drops after its
-input was high, until dvdd returns with the input low. It powers up low as required, but "rst_n is
-taken as low while dvdd is absent" holds only at power-up. A pull-up of a few nA on node a, or a
-power-on reset from the bias block, would cover the loss of dvdd.
+**level_up held its output high when dvdd was lost.** It powered up low, but once its input had been
+high, losing dvdd left the latch high, so rst_n did not read as low. A PMOS gated from dvdd alone never
+turns off, because avdd − dvdd is at least 1.7 V, and a long enough one for a few nA needed about a
+millimetre of gate. Two long diode-connected PMOS now sit above the dvdd-gated PMOS, and the node they
+charge drives an NMOS that pulls b low. While dvdd is up the stack sits below threshold (3 nA at ff,
+85 C). When dvdd is lost, every output is low within 0.25 µs after a fast drop and within 9.6 µs after a
+10 µs ramp (shifters bench, every corner).
