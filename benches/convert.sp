@@ -45,17 +45,17 @@ abr_step [q0 q1] [step0 step1] to_step
 .model flop d_dff ic=0
 .model to_step dac_bridge out_low=0 out_high=1 t_rise=1u t_fall=1u
 
-* run length: a ripple counter of osc rises stops the run at the 38th, one period past the 37
-* rises that three cycles of six two-period segments need
+* run length: a ripple counter of osc rises stops the run at the 37th, the last that three cycles
+* of six two-period segments need
 aflopc0 c0_n osc_d NULL NULL c0 c0_n flop
 aflopc1 c1_n c0_n NULL NULL c1 c1_n flop
 aflopc2 c2_n c1_n NULL NULL c2 c2_n flop
 aflopc3 c3_n c2_n NULL NULL c3 c3_n flop
 aflopc4 c4_n c3_n NULL NULL c4 c4_n flop
 aflopc5 c5_n c4_n NULL NULL c5 c5_n flop
-adone [c1 c2 c5] done_d count38
+adone [c0 c2 c5] done_d count37
 abr_done [done_d] [done] to_done
-.model count38 d_and
+.model count37 d_and
 .model to_done dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 
 xdut avdd 0 dvdd iref vcm inp refp sel_ref sel_x rst_n osc readout

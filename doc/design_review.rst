@@ -3,7 +3,10 @@ Design review
 
 The plan of the readout was read by reviewers who had no part in it. They worked concrete cases through
 it by hand and reported only faults they could show. A second reading of the plan added findings 10 and
-11, also worked by hand. Every fix below is in the design. The last column names the run that shows it;
+11, also worked by hand. Findings 12 to 17 came from the review of the first circuit on transistors.
+The changes that followed (filtered pump gates, a sink reference of its own, two-period segments, the
+merged extraction) were read once more by a reviewer who had no part in them, with scratch
+simulations, which added findings 18 to 20. Every fix below is in the design. The last column names the run that shows it;
 "pending" means the part that will show it is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
@@ -88,3 +91,70 @@ it by hand and reported only faults they could show. A second reading of the pla
        crossing. The sequencer is reset whenever rst_n is low.
      - ``convert`` runs with iref 200 µs late and counts its first result, and fails on any osc edge
        while rst_n is low.
+   * - 12
+     - convert at ff_hot, mismatch sample 2 and startup at tt, ff_hot and the crossing stopped with
+       "timestep too small". The node between a 1000 µm² pump reference device and its cut-off cascode
+       floated and was pulled to −1.7 V by the channel's drain charge as the device turned on.
+     - high: conversion, start-up
+     - The reference devices have no cascode, the pump's device-to-cascode nodes carry 1 pF, the sink
+       reference has its own feed, and the long transients take a 0.2 µs maximum step, under the
+       comparator's 0.6 µs decision.
+     - ``convert`` at every corner and its five mismatch samples, ``startup`` at every corner and
+       ``startup_crossing``.
+   * - 13
+     - No run showed the margin of the bias block's local loops. The follower loops had oscillated
+       with 1 pF.
+     - medium: start-up, Ich
+     - Bench ``bias_loops``: operating point first, then double injection at probes in each loop.
+       The iref cascode loop stays below −48 dB.
+     - Project row ``bias_loop_margin`` (≥ 60°), every corner.
+   * - 14
+     - The pump copied the noise of its 50 nA reference chain 1:1, so κ was about 1.7 against 0.3, and
+       the charge current alone took about 2.1 µV of the noise budget per phase.
+     - high: noise
+     - The pump gates see the follower outputs through about 1 GΩ and 10 pF, bypassed while bias_ok is
+       low, and the pump devices run at gm/Id near 4.5.
+     - Project row ``charge_current_kappa`` (≤ 0.3, charge_pump ``.noise``), every corner.
+   * - 15
+     - Start-up took 2.93 periods at ss_cold against 3, two of them in the 200 µs bias_ok delay.
+     - medium: start-up
+     - The delay is about 140 µs, and the reference loop capacitors are split between the rails so the
+       references settle within 1 mV in 40 to 80 µs.
+     - ``startup`` and ``startup_crossing``. Project row ``pump_gate_capture`` (≤ 1 mV).
+   * - 16
+     - A convert run took 15 to 20 minutes of CPU, most of CI's time, and the extracted core adds
+       one transistor per finger.
+     - medium: CI time
+     - Two-period segments, a stop at the 38th osc rise, one slow node per break-before-make line,
+       no buffers in the decode, and the extraction simulated with its fingers merged.
+     - ``convert`` CPU time in the README's bench table. The six-minute budget is not met.
+   * - 17
+     - level_up held its output high when dvdd dropped after its input was high, so rst_n did not
+       read as low.
+     - high: conversion after a dvdd loss
+     - A dvdd-loss detector in level_up pulls the latch to its reset state.
+     - ``shifters``: all inputs high, dvdd dropped fast and slowly, every output must fall within 20 µs.
+   * - 18
+     - At 3.0 V with bcs capacitors bias_ok rose 122 µs after iref, while the sink reference was still
+       slewing. The filter then held the sink gate 1.4 mV low (Ich 0.65% low, 2.4% after a 100 µs iref
+       dropout), decaying with 12 ms.
+     - medium: start-up at a crossing
+     - The loop capacitors at d_p and d_n are split between avdd and avss, so the references start
+       near their level. The held error is now under 0.01 mV at every corner and at 3.0 V with bcs
+       capacitors (scratch transients, together case).
+     - Project row ``pump_gate_capture``, and the crossings ``ff_low`` and ``ss_bcs`` in
+       ``make crossings``.
+   * - 19
+     - The startup bench takes its steady period from the last two periods of a 1.5 ms run, so an Ich
+       error held by the 12 ms filter would pass unseen.
+     - medium: verification
+     - The capture itself is measured on the bias bench against the settled reference.
+     - Project row ``pump_gate_capture``.
+   * - 20
+     - The pump's own flicker, weighted by the mirrored segment order, gives 0.6 µV at P = 2 but 3.1 µV
+       at P = 20 and 6.3 µV at P = 40, against a 1.46 µV share. The RTL's default segment was 20.
+     - medium at P = 20, high at P ≥ 40
+     - The benches and the RTL default use P = 2. The model must compute this term from the
+       ``.noise`` spectrum weighted by the segment sequence and choose P with it.
+     - Model noise row (pending).
+
