@@ -28,13 +28,17 @@ Benches: {benches}.
 """
 
 
-def run_case(name, conditions, config, corner, at):
+def command(name, config, corner, at):
     out = os.path.join("build", "crossings", name)
-    command = ["signoff", "sim", config, *BENCHES, "--corner", corner, "--out", out, "-j", "2"]
+    words = ["signoff", "sim", config, *BENCHES, "--corner", corner, "--out", out, "-j", "1"]
     if at:
-        command += ["--at", at]
-    result = subprocess.run(command, capture_output=True, text=True)
-    lines = [f"## {name}: {conditions}", "", f"`{' '.join(command)}` exited with {result.returncode}.", ""]
+        words += ["--at", at]
+    return words
+
+
+def report(name, conditions, words, result):
+    out = os.path.join("build", "crossings", name)
+    lines = [f"## {name}: {conditions}", "", f"`{' '.join(words)}` exited with {result.returncode}.", ""]
     table = os.path.join(out, "spec", "table.md")
     if os.path.exists(table):
         with open(table) as handle:
@@ -45,17 +49,25 @@ def run_case(name, conditions, config, corner, at):
               if "error" in line.lower() or "stop" in line.lower()]
     if failed:
         lines += ["", "Errors reported:", ""] + [f"    {line}" for line in failed]
-    return result.returncode, "\n".join(lines)
+    return "\n".join(lines)
 
 
 def main():
+    # one run folder and one core a case, all cases at once
+    running = []
+    for name, conditions, config, corner, at in CASES:
+        words = command(name, config, corner, at)
+        running.append((name, conditions, words, subprocess.Popen(words, stdout=subprocess.PIPE,
+                                                                  stderr=subprocess.PIPE, text=True)))
     sections = [HEADER.format(benches=", ".join(BENCHES))]
     status = 0
-    for case in CASES:
-        code, text = run_case(*case)
+    for name, conditions, words, process in running:
+        stdout, stderr = process.communicate()
+        result = subprocess.CompletedProcess(words, process.returncode, stdout, stderr)
+        text = report(name, conditions, words, result)
         print(text.splitlines()[2])
         sections.append(text)
-        status = status or code
+        status = status or process.returncode
     with open(os.path.join("doc", "crossings.md"), "w") as handle:
         handle.write("\n\n".join(sections) + "\n")
     return status
