@@ -27,20 +27,20 @@ xmn_vcnc  vcn      vcn      n_vcn  avss sg13_hv_nmos w=2u   l=5u   ng=1   $ casc
 xmn_vcnb  n_vcn    n_vcn    avss   avss sg13_hv_nmos w=20u  l=1u   ng=4   $ weak inversion, about 0.5 V across the units
 
 * PMOS pump reference
-* A follower drives vbp_ref, so the mirror loop settles on the capacitor at d_p within
-* about 20 us. The transit time of the long devices sets how small that capacitor may be.
-* Half of it goes to each rail, so that avdd's ramp at power-up leaves d_p near avdd/2, within
-* 0.2 V of its level. As one MOS capacitor to avdd, d_p started at avdd, and the 50 nA unit
-* took about 100 us to slew it down. d_n on the NMOS side is split the same way. The reference has no cascode. A cascode left its drain floating
-* while the device was off, and the quasi-static charge of the 1000 um2 channel then pulled
-* that node below ground when it turned on. At 210 um the drain voltage moves the current
-* by well under 0.1%.
+* A follower drives vbp_ref, so the mirror loop settles on the capacitor at d_p within about
+* 20 us. The transit time of the long devices sets how small that capacitor may be. Half of it
+* goes to each rail, so that avdd's ramp at power-up leaves d_p near avdd/2, within 0.2 V of its
+* level. As one MOS capacitor to avdd, d_p started at avdd and the 50 nA unit took about 100 us
+* to slew it down. d_n on the NMOS side is split the same way.
+* The reference device has no cascode. Under a cascode its drain floated while the device was
+* off, and the quasi-static charge of the 1000 um2 channel pulled that node below ground when it
+* turned on. At 210 um the drain voltage moves the current by well under 0.1%.
 xmn_fp    n_fp     iref     avss   avss sg13_hv_nmos w=1u   l=10u  ng=1   $ 1 unit, 50 nA
 xmn_fpc   d_p      vcn      n_fp   avss sg13_hv_nmos w=1u   l=5u   ng=1   $ cascode density
 xmp_rp    d_p      rp_gate  avdd   avdd sg13_hv_pmos w=4.8u l=210u ng=1   $ same as the pump source
 xmp_fol   avss     d_p      vbp_ref vbp_ref sg13_hv_pmos w=20u l=1u ng=4  $ weak inversion, own well against body effect
 xmp_folb  vbp_ref  pu       avdd   avdd sg13_hv_pmos w=10u  l=10u  ng=10  $ 0.5 uA follower bias
-xc_dpu    avdd     d_p      cap_cmim w=31.6u l=31.6u                      $ 1.5 pF to each rail, see below
+xc_dpu    avdd     d_p      cap_cmim w=31.6u l=31.6u                      $ 1.5 pF to each rail
 xc_dpd    d_p      avss     cap_cmim w=31.6u l=31.6u
 
 * loop probe for the bias_loops bench, a wire in operation
@@ -49,7 +49,7 @@ iloop_p   avss     rp_gate  0
 
 * PMOS pump gate filter
 * The pump would copy the reference's own noise 1:1, so its gate sees vbp_ref through about
-* 1 GOhm and 10 pF, a corner near 15 Hz. A weak-inversion device sets that value: xmp_fgp takes
+* 1 GOhm and 10 pF, a corner near 10 Hz. A weak-inversion device sets that value: xmp_fgp takes
 * 50 nA at 200 squares, so xmp_flt at the same gate voltage conducts about 25 pA, and
 * 1/gds = Ut/25 pA. A longer one left the operating point without a solution.
 * The bypass closes while bias_ok is low, so the pump gate charges at start-up in microseconds.

@@ -61,8 +61,8 @@ they keep the pump's own geometry.
 **The pump copied its reference's noise.** The followers drove the pump gates directly, so the noise of
 the reference chain (the 50 nA units in weak inversion, the reference device and its feed) reached Ich
 1:1, and the charge current's white noise was about κ = 1.7 times its shot noise. The pump gates now
-see the follower outputs through a weak-inversion device of about 1 GΩ with 10 pF, a corner of 10 to
-40 Hz, and a switch bypasses that filter while bias_ok is low so that start-up stays fast. That left
+see the follower outputs through a weak-inversion device of about 1 GΩ with 10 pF, a corner near
+10 Hz, and a switch bypasses that filter while bias_ok is low so that start-up stays fast. That left
 κ = 0.28 at tt, of which the pump device itself gave 0.25 at gm/Id 6.8. The pump devices now run at
 gm/Id near 4.5 (4.8/210 µm and 2.6/385 µm, the same gate area), and their cascode biases were raised to
 keep 0.25 V above saturation. κ reads 0.21 to 0.25 (charge_pump bench, three corners).
@@ -119,8 +119,12 @@ four long-L inverters with slow edges, about 1800 points a period. Each line is 
 ramping a MIM capacitor and one short inverter (2300 points), and the decode lost its buffers (about
 10% more). The extracted core had one transistor per finger, 225 in all, which made every iteration
 1.75 times slower than the schematic. layout/merge_fingers.py merges the parallel fingers, and the
-readout's benches simulate that netlist. With segments of two periods and a stop at the 38th osc rise
-the run simulates about 5 ms instead of 11 ms.
+readout's benches simulate that netlist. With segments of two periods and a stop at the 37th osc rise
+the run simulates about 5 ms instead of 11 ms. One run at tt now takes 402 s of CPU alone (ngspice's
+`rusage time`, 325,000 iterations), against a budget of 360 s. The three changes above were the
+attempts, and the budget is still missed by about 10%. What remains is about 1000 points for each
+period in the comparator decision and the osc chain, and 1300 more in the switch driver when the
+plate moves, at about 1.2 ms an iteration for 260 transistors.
 
 ## Level shifters, continued
 
