@@ -96,11 +96,11 @@ meas tran ipump avg i(vdd_pump) from=50u to=100u
 let supply_ua = abs(ipump)*1e6
 echo "supply_ua = $&supply_ua"
 
-* Charge-current noise against shot noise, kappa = S_I/(2 q Ich), white level from 1 to 10 kHz.
-* The flicker corner is where the density falls to twice that level. An estimate from .noise.
-set kappa_worst = 0
-set corner_worst = 0
+* Charge-current noise spectra for benches/noise_measure.py, the sink with cmp low, then the source.
+* An estimate from .noise.
 set high = "$&top"
+set wr_singlescale
+set wr_vecnames
 foreach side sink source
   strcmp is_source $side "source"
   if $is_source = 0
@@ -116,52 +116,9 @@ foreach side sink source
   noise v(isense) iref dec 20 1 1meg
   setplot previous
   let density = onoise_spectrum^2
-  let f = real(frequency)
-  let npoints = length(f)
-  let white = 0
-  let count = 0
-  let corner = -1
-  let k = 0
-  while k < npoints
-    if f[k] >= 1k
-      if f[k] <= 10k
-        let white = white + density[k]
-        let count = count + 1
-      end
-    end
-    let k = k + 1
-  end
-  if count < 2
-    echo "error: no noise points between 1 and 10 kHz"
-    quit 1
-  end
-  let white = white/count
-  let k = npoints - 1
-  while k >= 0
-    if f[k] < 1k
-      if corner < 0
-        if density[k] > 2*white
-          let corner = f[k]
-        end
-      end
-    end
-    let k = k - 1
-  end
-  if corner < 0
-    let corner = f[0]
-  end
-  let kappa = white/(2*1.602e-19*$ich_value)
-  echo "kappa_{$side} = $&kappa"
-  echo "flicker_corner_{$side}_hz = $&corner"
-  if kappa > $kappa_worst
-    set kappa_worst = "$&kappa"
-  end
-  if corner > $corner_worst
-    set corner_worst = "$&corner"
-  end
+  let ich = 0*density + $ich_value
+  wrdata noise_{$side}.txt density ich
 end
-echo "kappa = $kappa_worst"
-echo "flicker_corner_hz = $corner_worst"
 .endc
 
 .end
