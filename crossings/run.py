@@ -1,20 +1,21 @@
-"""Runs each block's shortest bench at the crossings of the specification's ranges and writes
-doc/crossings.md from the tables that signoff leaves."""
+"""Runs each block's shortest bench at the crossings of the specification's ranges (all cases, or
+those named) and writes doc/crossings.md from the tables that signoff leaves."""
 
 import os
 import subprocess
 import sys
 
 BENCHES = ["bias", "bias_loops", "loop", "comparator", "charge_pump", "sampler", "shifters", "startup"]
+DVDD_BENCHES = ["shifters", "startup"]
 
-# name, conditions, configuration, corner, extra conditions
+# name, conditions, configuration, corner, extra conditions, benches
 CASES = [
-    ("ss_hot", "ss transistors, wcs passives, 3.0 V, 85 C", "signoff/readout.toml", "ss_cold", "temp=85"),
-    ("ff_low", "ff transistors, bcs passives, 3.0 V, 85 C", "signoff/readout.toml", "ff_hot", "vdd=3.0"),
-    ("ss_bcs", "ss transistors, bcs passives, 3.0 V, -20 C", "crossings/crossings.toml", "ss_bcs", None),
-    ("ff_wcs", "ff transistors, wcs passives, 3.6 V, 85 C", "crossings/crossings.toml", "ff_wcs", None),
+    ("ss_hot", "ss transistors, wcs passives, 3.0 V, 85 C", "signoff/readout.toml", "ss_cold", "temp=85", BENCHES),
+    ("ff_low", "ff transistors, bcs passives, 3.0 V, 85 C", "signoff/readout.toml", "ff_hot", "vdd=3.0", BENCHES),
+    ("ss_bcs", "ss transistors, bcs passives, 3.0 V, -20 C", "crossings/crossings.toml", "ss_bcs", None, BENCHES),
+    ("ff_wcs", "ff transistors, wcs passives, 3.6 V, 85 C", "crossings/crossings.toml", "ff_wcs", None, BENCHES),
     ("shifters", "ss transistors, wcs passives, avdd 3.6 V, dvdd 1.08 V, -20 C", "signoff/readout.toml",
-     "ss_cold", "vdd=3.6,dvdd=1.08"),
+     "ss_cold", "vdd=3.6 dvdd=1.08", DVDD_BENCHES),
 ]
 
 HEADER = """# Crossings
@@ -24,54 +25,62 @@ shortest bench runs once at the crossings that the specification's ranges allow 
 holds. The figures come from schematic simulation, with the OTA and comparator from their extracted
 layout. Each table is the one that `signoff sim` wrote for the case, with every row of those benches.
 
-Benches: {benches}.
+Benches: {benches}. The shifter pairing of supplies runs only the benches that use dvdd.
 """
 
 
-def command(name, config, corner, at):
+def command(name, config, corner, at, benches):
     out = os.path.join("build", "crossings", name)
-    words = ["signoff", "sim", config, *BENCHES, "--corner", corner, "--out", out, "-j", "1"]
-    if at:
-        words += ["--at", at]
+    words = ["signoff", "sim", config, *benches, "--corner", corner, "--out", out, "-j", "1"]
+    for condition in (at or "").split():
+        words += ["--at", condition]
     return words
 
 
-def report(name, conditions, words, result):
+def report(name, conditions):
     out = os.path.join("build", "crossings", name)
-    lines = [f"## {name}: {conditions}", "", f"`{' '.join(words)}` exited with {result.returncode}.", ""]
+    lines = [f"## {name}: {conditions}", ""]
+    log = os.path.join(out, "run.txt")
+    if not os.path.exists(log):
+        return "\n".join(lines + ["Not run."])
+    with open(log) as handle:
+        words, code, *output = handle.read().splitlines()
+    lines += [f"`{words}` exited with {code}.", ""]
     table = os.path.join(out, "spec", "table.md")
     if os.path.exists(table):
         with open(table) as handle:
             lines.append(handle.read().strip())
     else:
         lines.append("No table was written.")
-    failed = [line for line in result.stdout.splitlines() + result.stderr.splitlines()
-              if "error" in line.lower() or "stop" in line.lower()]
+    failed = [line for line in output if "error" in line.lower() or "stop" in line.lower()]
     if failed:
         lines += ["", "Errors reported:", ""] + [f"    {line}" for line in failed]
     return "\n".join(lines)
 
 
-def main():
-    # one run folder and one core a case, all cases at once
+def main(chosen):
+    # one run folder and one core a case, all chosen cases at once
     running = []
-    for name, conditions, config, corner, at in CASES:
-        words = command(name, config, corner, at)
-        running.append((name, conditions, words, subprocess.Popen(words, stdout=subprocess.PIPE,
-                                                                  stderr=subprocess.PIPE, text=True)))
-    sections = [HEADER.format(benches=", ".join(BENCHES))]
+    for name, conditions, config, corner, at, benches in CASES:
+        if chosen and name not in chosen:
+            continue
+        words = command(name, config, corner, at, benches)
+        running.append((name, words, subprocess.Popen(words, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                                      text=True)))
     status = 0
-    for name, conditions, words, process in running:
-        stdout, stderr = process.communicate()
-        result = subprocess.CompletedProcess(words, process.returncode, stdout, stderr)
-        text = report(name, conditions, words, result)
-        print(text.splitlines()[2])
-        sections.append(text)
+    for name, words, process in running:
+        output, _ = process.communicate()
+        with open(os.path.join("build", "crossings", name, "run.txt"), "w") as handle:
+            handle.write("\n".join([" ".join(words), str(process.returncode), output]))
+        print(f"{name}: exited with {process.returncode}")
         status = status or process.returncode
+
+    sections = [HEADER.format(benches=", ".join(BENCHES))]
+    sections += [report(name, conditions) for name, conditions, *_ in CASES]
     with open(os.path.join("doc", "crossings.md"), "w") as handle:
         handle.write("\n\n".join(sections) + "\n")
     return status
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
