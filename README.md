@@ -20,75 +20,131 @@ the three-signal ratio Vx = Vref·(Tx − Toff)/(Tref − Toff) cancels gain and
     (dvdd) ─level_up──► switch_driver ◄─────────┤ NOR, source   │
                   bias_ok ┘                ±Ich ┤ and sink      │
                                                 └───────────────┘ osc_hv ─► level_down ─► osc (dvdd)
-    iref ─► bias (cascode mirrors, bias_ok) ─► ota, comparator, charge_pump      sequencer (SV, dvdd)
+    iref ─► bias (mirrors, filtered pump references, bias_ok) ─► ota, comparator, charge_pump
+                                                                   sequencer (SV, dvdd)
 
 | File | Block |
 |---|---|
-| `spice/bias.sp` | cascode mirrors from iref, pump references, delayed bias_ok |
-| `spice/ota.sp` | PMOS-input folded-cascode OTA |
+| `spice/bias.sp` | cascode mirrors from iref, pump references with their gate filters, delayed bias_ok |
+| `spice/ota.sp` | PMOS-input folded-cascode OTA (drawn, `layout/ota.tcl`) |
 | `spice/integrator.sp` | OTA with Cint, Coff, output load and reset switch (level above) |
-| `spice/comparator.sp` | two-stage comparator with cross-coupled hysteresis and reset |
+| `spice/comparator.sp` | two-stage comparator with cross-coupled hysteresis and reset (drawn, `layout/comparator.tcl`) |
 | `spice/charge_pump.sp` | osc_hv driver and the steered 50 nA source and sink |
 | `spice/sampler.sp` | Cs and its three transmission gates |
 | `spice/switch_driver.sp` | phase decode, break-before-make, reset |
-| `spice/level_up.sp`, `spice/level_down.sp` | dvdd to avdd and back |
+| `spice/level_up.sp`, `spice/level_down.sp` | dvdd to avdd and back, with the dvdd-loss reset in level_up |
 | `spice/readout.sp` | the top level (level above) |
 | `rtl/sequencer.sv` | segment sequencer, run in the benches through d_cosim with Icarus |
+| `layout/*.tcl` | Magic scripts of the drawn core, from the kit's device generators |
+| `layout/rules.py` | our own measurement of LU.b and the wide-metal spacing on the drawn GDS |
+| `layout/merge_fingers.py` | merges the extracted fingers into multi-finger devices for the whole-circuit benches |
+
+The pump gates see their reference followers through a weak-inversion device of about 1 GΩ and 10 pF,
+so the reference chain's own noise is filtered above about 10 Hz. A switch bypasses the filter while
+bias_ok is low, which is the first 140 µs after iref arrives, so the pump is biased quickly at power-up.
+
+## Drawn core
+
+The OTA and the comparator are drawn by `layout/ota.tcl` and `layout/comparator.tcl` from the kit's
+device generators and wired by hand. The OTA's input pair is one common-centroid row with dummies at
+its ends, and its sinks, mirror and cascodes are interdigitated. The comparator's input pair and
+cross-coupled pair are common-centroid. `make pictures` draws the two pictures below from the built
+GDS.
+
+![OTA layout](doc/ota_layout.png)
+
+![Comparator layout](doc/comparator_layout.png)
+
+| Cell | Area | Wiring capacitance | DRC | LVS |
+|---|---|---|---|---|
+| ota | 6270 µm² (96.2 × 65.2 µm) | 782 fF | 0 errors | match |
+| comparator | 5526 µm² (92.9 × 59.5 µm) | 317 fF | 0 errors | match |
+
+The largest parts of the OTA's wiring capacitance sit on the gate nets of its sinks and input pair:
+vbn to avss (149 fF) and inm and inp to tail (91 fF each). The input pair's well is tied to its source
+(tail), as in the schematic, and every other well to avdd. The figures in the table come from
+`signoff run signoff/core.toml` in the clean-clone `.ci/run` named under Results, which ended in
+SIGNOFF PASS. Our own script (`layout/rules.py`) finds no LU.b or wide-metal spacing violation in
+either cell.
+
+Phase margin of the integrator OTA, lower of the two plate positions:
+
+| Corner | Schematic, whole integrator (loop) | Extracted OTA alone (ota_loop) | Extracted OTA, whole integrator (loop) |
+|---|---|---|---|
+| tt | 89.9° | 89.99° | 89.94° |
+| ss_cold | 90.05° | 90.06° | 90.09° |
+| ff_hot | 89.83° | 89.91° | 89.87° |
+
+The schematic column is `signoff sim signoff/readout.toml loop --schematic` at the three corners. The
+other two come from the clean-clone `.ci/run`.
 
 ## Results
 
-The figures below come from schematic simulation (no layout is drawn yet) in the sign-off that
-`.ci/run` made on a clean clone of the commit before this text was written, with the same circuits
-and benches. The model, the sequencer testbench, the flow and the drawn core are not built yet, so
-their rows have no figure.
+Unless a row says otherwise, the figures come from the sign-off that `.ci/run` made on a clean clone of
+commit 20efdbe with an empty HOME. The OTA and comparator in the readout's benches are their Magic
+extraction with the parallel fingers merged (`make extracted`), and every other block is schematic.
+signoff marks those readout rows "on the schematic", because the benches hold schematic blocks too. The
+model, the sequencer's counting, its testbench, the flow and the datasheet are not built yet, so their
+rows have no figure and stand in `signoff/pending`.
 
-| Row | Limit | Figure | Corner | Source | Bench |
-|---|---|---|---|---|---|
-| conversion_typical | ≤ 1.5% of full scale | 0.024% | tt | schematic | convert |
-| conversion | ≤ 1.5% | 0.024% (tt), 0.023% (ss_cold), ff_hot stops with "timestep too small" | every corner | schematic | convert |
-| conversion_mismatch | ≤ 1.5% | 0.017% to 0.029% (samples 1, 3, 4, 5), sample 2 stops with "timestep too small" | tt, 5 samples | schematic | convert |
-| supply_current | ≤ 300 µA | 88.3 µA | tt | schematic | convert |
-| phase_margin | ≥ 55° | 89.9° (tt), 90.1° (ss_cold), 89.85° (ff_hot) | every corner | schematic, layout not drawn | loop |
-| startup | ≤ 3 periods | 2.93, 2.94, 1.06 (ss_cold), tt and ff_hot stop with "timestep too small" | every corner | schematic | startup |
-| nonlinearity, noise, noise_stretch, model_agreement | 150 ppm, 5 µV, 2 µV, 2% | not built | | model | model |
-| sequencer_bench, sequencer_reset, flow_*, rules rows | | not built | | | |
-| shifter_crossing (own) | 0 failures | 0 | ss, -20 C, 3.6 V, dvdd 1.08 V | schematic | shifters |
-| comparator_hysteresis (own) | ≥ 30 mV | 51.6 (tt), 48.6 (ss_cold), 54.8 (ff_hot) | every corner | schematic | comparator |
-| sampler_on_resistance (own) | ≤ 2 kΩ | 0.61 (tt), 0.69 (ss_cold), 0.59 (ff_hot) | every corner | schematic | sampler |
-| break_before_make (own) | ≥ 10 ns | 55.3 (tt), 55.5 (ss_cold), 58 (ff_hot) | every corner | schematic | sampler |
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| conversion_typical | ≤ 1.5% of full scale | 0.030% | tt |
+| conversion | ≤ 1.5% | 0.030% (tt), 0.022% (ss_cold), 0.029% (ff_hot) | every corner |
+| conversion_mismatch | ≤ 1.5% | 0.028% to 0.043% | tt, 5 samples |
+| supply_current | ≤ 300 µA | 88.3 µA | tt |
+| phase_margin | ≥ 55° | 89.87° to 90.09°, table above | every corner |
+| startup | ≤ 3 periods | 2.35 to 2.38 | every corner, three power-up cases |
+| startup_crossing (own) | ≤ 3 periods | 2.41 | ss, -20 C, 3.6 V, dvdd 1.08 V |
+| latchup_tie_distance, wide_metal_spacing | 0 | 0 and 0 | drawn core |
+| nonlinearity, noise, noise_stretch, model_agreement | 150 ppm, 5 µV, 2 µV, 2% | not built | model |
+| sequencer_bench, sequencer_reset, flow_routing, flow_setup, flow_hold | | not built | |
+| shifter_crossing (own) | 0 failures | 0, including the dvdd-loss cases | ss, -20 C, 3.6 V, dvdd 1.08 V |
+| ota_gm (own) | ≥ 0.38 mS | 0.402 mS | ff_hot |
+| bias_loop_margin (own) | ≥ 60° | 67.5° (tt), 70.1° (ss_cold), 64.2° (ff_hot) | every corner |
+| pump_gate_capture (own) | ≤ 1 mV | 0.23 (tt), 0.15 (ss_cold), 0.32 (ff_hot) | every corner |
+| charge_current_kappa (own) | ≤ 0.3 | 0.227 (tt), 0.207 (ss_cold), 0.247 (ff_hot) | every corner, from `.noise` |
+| comparator_hysteresis (own) | ≥ 30 mV | 52.8 (tt), 49.8 (ss_cold), 56.0 (ff_hot); extracted alone 52.7, 49.8, 56.0 | every corner |
+| sampler_settling (own) | ≥ 12 τs | 20.6 (tt), 19.0 (ss_cold), 21.1 (ff_hot) | every corner |
+| sampler_on_resistance (own) | ≤ 2 kΩ | 0.61 (tt), 0.69 (ss_cold), 0.59 (ff_hot) | every corner |
+| break_before_make (own) | ≥ 10 ns | 34.3 (tt), 38.1 (ss_cold), 32.0 (ff_hot) | every corner |
 
-At tt the convert bench reads -2.012, 24.994 and 49.9996 mV for inputs of -2, 25 and 50 mV. The offset
-period is 106.68 µs and the full-scale period 146.93 µs, so the 50 mV step adds 40.25 µs against
-2·Cs·50 mV/Ich = 38.9 µs from the drawn Cs and the 51.4 nA pump current. No select changed while osc
-was high. The first of the three results comes right after a power-up with iref 200 µs late.
+At tt the convert bench reads -2.015, 24.991 and 49.997 mV for inputs of -2, 25 and 50 mV. The offset
+period is about 107 µs and the full-scale period about 147 µs, so the 50 mV step adds 40.2 µs. No
+select changed while osc was high. The first of the three results comes right after a power-up with
+iref 200 µs late.
 
-The runs that stop do so at node iref, about 60 µs after iref arrives, when the pump references close
-their follower loops. They are listed in `signoff/pending` and in the design notes.
+The crossings that no corner holds (ss at 85 C, ff at 3.0 V and 85 C, ss transistors with bcs passives
+and the reverse, and avdd 3.6 V with dvdd 1.08 V) were run once with `make crossings`, and every row of
+each block's shortest bench was met there. `doc/crossings.md` holds the tables.
 
 | Bench | CPU | Note |
 |---|---|---|
-| whole `.ci/run` | 21.5 minutes on 8 cores, 121 minutes of CPU | within the 30 minutes planned |
-| convert | 797,343 iterations for 11 ms, about 15 to 20 minutes while seven other runs shared the 8 cores | against 4 minutes planned. A 2.5 ms copy of the deck took 4.5 minutes of CPU alone. No 300 µs slice was timed, because the oscillator starts only about 410 µs into the run |
-| loop | about 5 s | |
-| startup, comparator, sampler, shifters | under 3 minutes each | |
-
+| whole `.ci/run` | 12.5 minutes on 8 cores, 79 minutes of CPU | clean clone of commit 20efdbe, empty HOME |
+| convert | 402 s at tt, alone (`rusage time`, 325,000 iterations) | against a budget of 360 s, not met. About 5 ms of simulated time, to the 37th osc rise |
+| startup | about 3.5 minutes at each corner | three power-up cases |
+| loop, ota_loop, bias_loops | a few seconds each | |
+| comparator, charge_pump, bias, sampler, shifters | under a minute each | |
 
 ## Running
 
 The sign-off needs `signoff`, which judges every figure against the locked limits of the
-specification, with ngspice 45 (d_cosim with Icarus), Icarus Verilog and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list in `signoff/pending`.
+specification, with ngspice 45 (d_cosim with Icarus), Icarus Verilog, Magic, Netgen, KLayout with
+its Python module, and the IHP SG13G2 kit under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of
+`signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in
+`signoff/pending`.
 
-The main job converts the three inputs at the typical corner and prints the converted values and
-periods:
+The main job converts the three inputs once at the typical corner and prints the converted values and
+periods in three lines:
 
     make convert
 
-The tests (unit tests of the measurement code, then `signoff run` whole on every configuration in
-`signoff/`):
+The tests (unit tests of our own measurements and scripts, then `signoff run` whole on every
+configuration in `signoff/`):
 
     make test
 
 Other benches run one at a time with `make BENCH CORNER=tt` (startup, loop, comparator, charge_pump,
-bias, sampler, shifters).
+bias, bias_loops, sampler, shifters, rules). `make layout` builds the GDS of the drawn core,
+`make extracted` its merged extraction, `make pictures` the layout pictures, and `make crossings` the
+crossing runs and `doc/crossings.md`, in about 12 minutes on five cores.
