@@ -67,6 +67,14 @@ see the follower outputs through a weak-inversion device of about 1 GΩ with 10 
 gm/Id near 4.5 (4.8/210 µm and 2.6/385 µm, the same gate area), and their cascode biases were raised to
 keep 0.25 V above saturation. κ reads 0.21 to 0.25 (charge_pump bench, three corners).
 
+**The sink reference was still slewing at release.** At 3.0 V with bcs capacitors bias_ok rose 122 µs
+after iref, while d_n was still being pulled up from 0 V by its 50 nA unit. The filter then held the
+sink gate 1.4 mV low, 0.65% of Ich, and let it go only with its 12 ms time constant. The 3 pF at d_p
+and at d_n is now split between avdd and avss, so avdd's ramp leaves both nodes near avdd/2, within
+0.2 V of their level. The references settle within 1 mV in 40 to 80 µs, and the held error at release
+is under 0.01 mV at the three corners and at 3.0 V with bcs capacitors (scratch transients, all
+supplies together). The bias bench now measures it as pump_gate_capture.
+
 **A 10 GΩ filter left no operating point.** With the filter device at 1/20000 of its bias diode every
 operating point failed gmin and source stepping and fell back to a transient op, which left bias_ok
 low. At 1/2000 (PMOS) and 1/6000 (NMOS), about 1 GΩ, the operating point converges at every corner.
