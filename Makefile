@@ -1,16 +1,16 @@
 # Readout builds, benches and sign-off
 CONFIG := signoff/readout.toml
 CORNER ?= tt
-SEGMENT_PERIODS := 2
 BENCHES := startup loop comparator charge_pump bias bias_loops sampler shifters rules
 
-.PHONY: rtl layout extracted pictures crossings convert $(BENCHES) unit signoff test clean
+.PHONY: rtl layout extracted pictures crossings convert $(BENCHES) unit signoff datasheet test clean
 
-rtl: build/rtl/sequencer_p$(SEGMENT_PERIODS)
+# the segment sequencer alone, which the analog benches run in d_cosim
+rtl: build/rtl/segment_sequencer
 
-build/rtl/sequencer_p%: rtl/sequencer.sv
+build/rtl/segment_sequencer: rtl/segment_sequencer.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -Psequencer.PERIODS=$* -o $@ $<
+	iverilog -g2012 -Wall -o $@ $<
 
 # drawn core, one Magic Tcl script a cell, GDS written into build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -45,6 +45,16 @@ convert: rtl extracted
 $(BENCHES): rtl extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# the model of errors and noise, with its block simulations and its transistor check
+.PHONY: model
+model: rtl extracted
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+
+# the sequencer's Icarus testbench and reset test, and its OpenROAD flow, each built in its own run folder
+.PHONY: sequencer flow
+sequencer flow:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
 unit:
 	python3 -m pytest -q tests
 
@@ -58,7 +68,12 @@ signoff: rtl extracted
 		signoff run $$config || status=1; \
 	done; exit $$status
 
+# datasheet and its curves in doc/, from the runs that the last make signoff left in build/signoff
+datasheet:
+	python3 doc/datasheet.py
+
 test: unit signoff
+	$(MAKE) datasheet
 
 clean:
 	rm -rf build

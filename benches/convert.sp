@@ -21,11 +21,16 @@ iiref 0 iref pwl(0 0 200u 0 210u 1u)
 riref iref 0 100meg
 ciref iref 0 1p
 
-* sequencer
+* segment sequencer, with P = 2 on its five period bits
 * Its reset falls at 0.5 us because a Verilog flop takes an asynchronous reset only on its edge.
 vreset reset_n 0 pwl(0 {dvdd} 0.5u {dvdd} 0.6u 0 20u 0 20.1u {dvdd})
-abr_in [osc reset_n] [osc_d reset_d] to_logic
-aseq [osc_d reset_d] [ref_d x_d rst_d] sequencer
+vp4 p4 0 0
+vp3 p3 0 0
+vp2 p2 0 0
+vp1 p1 0 {dvdd}
+vp0 p0 0 0
+abr_in [osc reset_n p4 p3 p2 p1 p0] [osc_d reset_d p4_d p3_d p2_d p1_d p0_d] to_logic
+aseq [osc_d reset_d p4_d p3_d p2_d p1_d p0_d] [ref_d x_d rst_d] sequencer
 abr_out [ref_d x_d rst_d] [ref_a x_a rst_a] to_pins
 rsel_ref ref_a sel_ref 1k
 rsel_x x_a sel_x 1k
@@ -34,7 +39,7 @@ cosc osc 0 10f
 * Equal thresholds, so that the bridge never passes X, which Verilog would take as an extra edge
 .model to_logic adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd}
 .model to_pins dac_bridge out_low=0 out_high={dvdd} t_rise=2n t_fall=2n
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_p2"]
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/segment_sequencer"]
 
 * input steps after each signal group: a ripple counter on sel_x falling
 ainv x_d x_n invert

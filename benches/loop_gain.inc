@@ -61,6 +61,9 @@ foreach position vcm inp
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_{$position}.txt loop_db loop_deg
 
   * crossover and margin, interpolated in log frequency
   let frequency_hz = real(frequency)

@@ -32,11 +32,12 @@ xdut avdd 0 dvdd iref vcm inp refp sel_ref sel_x rst_n osc readout
 .control
 set wr_singlescale
 set wr_vecnames
-save osc avdd dvdd iref_copy
+save osc avdd dvdd iref_copy xdut.vint
 
 tran 0.2u 1.3m
 let iref = v(iref_copy)
-wrdata startup_together.txt osc avdd dvdd iref
+let vint = v(xdut.vint)
+wrdata startup_together.txt osc avdd dvdd iref vint
 
 alterparam t_iref=200u
 reset

@@ -1,0 +1,367 @@
+"""Writes doc/datasheet.md and its curves from a finished sign-off run (make datasheet)."""
+
+import argparse
+import csv
+import datetime
+import json
+import os
+import re
+import string
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+CYCLE = re.compile(r"^cycle (\d+): +(-?[\d.]+) mV in, +(-?[\d.]+) mV out, "
+                   r"periods ([\d.]+), ([\d.]+) and ([\d.]+) us$")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# inputs of a sign-off run
+
+def read_json(path):
+    if not os.path.exists(path):
+        raise DatasheetError(f"{path}: no such file, so the sign-off run is missing or incomplete")
+    with open(path) as handle:
+        try:
+            return json.load(handle)
+        except json.JSONDecodeError as error:
+            raise DatasheetError(f"{path}: unreadable ({error})") from None
+
+
+def read_values(path):
+    """Rows of signoff's values.csv as {row: [(where, value, netlist)]}."""
+    if not os.path.exists(path):
+        raise DatasheetError(f"{path}: no such file")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: not a values table")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}: row {line['row']} has no number ({line['value']})") from None
+            values.setdefault(line["row"], []).append((line["where"], value, line["netlist"]))
+    return values
+
+
+def corner_of(where):
+    """The corner of a values.csv place, such as 'tt sample 3' or 'ss_cold dvdd=1.08 vdd=3.6'."""
+    return where.split()[0]
+
+
+def worst(values, spec):
+    """The worst of several values against a row's limit: the largest for a max, the smallest for a min."""
+    if not values:
+        raise DatasheetError(f"row {spec['name']} has no value")
+    if "max" in spec:
+        return max(values)
+    if "min" in spec:
+        return min(values)
+    raise DatasheetError(f"row {spec['name']} has no limit")
+
+
+def read_cycles(path):
+    """Converted inputs of the convert bench's post log: (in mV, out mV, offset, reference and signal
+    periods in us) for each cycle. The converted value is taken from the full-precision figure lines
+    (vx_in_mv, vx_out_mv), the periods from the cycle lines."""
+    if not os.path.exists(path):
+        raise DatasheetError(f"{path}: no such file")
+    periods = []
+    figures = {"vx_in_mv": [], "vx_out_mv": []}
+    with open(path) as handle:
+        for line in handle:
+            line = line.strip()
+            if line.startswith("cycle"):
+                match = CYCLE.match(line)
+                if not match:
+                    raise DatasheetError(f"{path}: unparsed cycle line: {line}")
+                periods.append(tuple(float(group) for group in match.groups()[3:]))
+            name = line.split("=")[0].strip()
+            if name in figures:
+                try:
+                    figures[name].append(float(line.split("=")[1]))
+                except (IndexError, ValueError):
+                    raise DatasheetError(f"{path}: unparsed figure line: {line}") from None
+    if not periods:
+        raise DatasheetError(f"{path}: no cycle lines")
+    if not len(figures["vx_in_mv"]) == len(figures["vx_out_mv"]) == len(periods):
+        raise DatasheetError(f"{path}: {len(periods)} cycle lines but {len(figures['vx_in_mv'])} inputs and "
+                             f"{len(figures['vx_out_mv'])} outputs")
+    return [(vin, vout) + period for vin, vout, period in zip(figures["vx_in_mv"], figures["vx_out_mv"], periods)]
+
+
+def read_columns(path, names):
+    """Named columns of a wrdata table written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise DatasheetError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise DatasheetError(f"{path}: unparsed line ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise DatasheetError(f"{path}: {len(header)} names but a table of shape {data.shape}")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise DatasheetError(f"{path}: no column {' '.join(missing)}")
+    return {name: data[:, header.index(name)] for name in names}
+
+
+# tables
+
+def unit_text(unit):
+    if unit.startswith("u"):
+        unit = "µ" + unit[1:]
+    return unit.replace("Ohm", "Ω").replace("uVrms", "µVrms")
+
+
+def limit_text(spec):
+    unit = unit_text(spec.get("unit", ""))
+    parts = []
+    if "min" in spec:
+        parts.append(f"≥ {spec['min']:g} {unit}".strip())
+    if "max" in spec:
+        parts.append(f"≤ {spec['max']:g} {unit}".strip())
+    return ", ".join(parts)
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    if abs(value) >= 1000:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
+
+
+def source_of(spec, netlists):
+    bench = spec["figure"].split(".")[0]
+    if bench == "model":
+        return "model, parameters from block simulations at the corner"
+    if bench == "sequencer":
+        return "RTL in Icarus"
+    if bench == "flow":
+        return "routed sequencer, OpenROAD"
+    if bench == "rules":
+        return "drawn core (GDS)"
+    if netlists == {"layout"}:
+        return "extracted layout"
+    return "transistors, OTA and comparator extracted"
+
+
+def row_cells(spec, rows, corners):
+    """Figures of a row at each corner, the worst where a corner has several (samples, cases)."""
+    cells = []
+    for corner in corners:
+        here = [value for where, value, _ in rows if corner_of(where) == corner]
+        cells.append(number(worst(here, spec)) if here else "")
+    return cells
+
+
+def performance_table(specs, values, statuses, run):
+    lines = ["| Row | Limit | tt | ss_cold | ff_hot | Source | Status |", "|---|---|---|---|---|---|---|"]
+    for spec in specs:
+        rows = values.get(spec["name"], [])
+        netlists = {netlist for _, _, netlist in rows}
+        cells = row_cells(spec, rows, CORNERS) if rows else ["", "", ""]
+        note = []
+        if spec.get("samples"):
+            note.append(f"{spec['samples']} mismatch samples")
+        if spec.get("at"):
+            note.append(", ".join(f"{key} {value}" for key, value in spec["at"].items()))
+        name = spec["name"] + (f" ({'; '.join(note)})" if note else "")
+        if spec.get("stretch"):
+            name += ", stretch"
+        status = statuses.get((run, spec["name"]), "printed only" if spec.get("stretch") else "not run")
+        lines.append(f"| {name} | {limit_text(spec)} | {' | '.join(cells)} | "
+                     f"{source_of(spec, netlists)} | {status} |")
+    return "\n".join(lines)
+
+
+def spec_statuses(report, run):
+    statuses = {}
+    for item in report["checks"]["spec"]["items"]:
+        text = {"pass": "met", "fail": "not met"}.get(item["status"], item["status"])
+        if item.get("pending"):
+            text = "pending"
+        statuses[(run, item["name"])] = text
+    return statuses
+
+
+def load_specs(config):
+    """Rows of a configuration and of the files it includes, in order."""
+    specs = []
+    with open(os.path.join(ROOT, config), "rb") as handle:
+        data = tomllib.load(handle)
+    if "include" in data:
+        specs += load_specs(data["include"])
+    specs += data.get("spec", [])
+    return specs
+
+
+# curves
+
+def plot_conversion(build, path):
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    for corner in CORNERS:
+        cycles = read_cycles(os.path.join(build, "readout", "spec", "convert", corner, "post.log"))
+        inputs = np.array([cycle[0] for cycle in cycles])
+        error = np.array([cycle[1] - cycle[0] for cycle in cycles]) * 1e3
+        axes.plot(inputs, error, "o-", color=CORNER_COLOURS[corner], label=corner)
+    axes.axhline(0, color="grey", linewidth=0.5)
+    axes.set_xlabel("input Vx (mV)")
+    axes.set_ylabel("converted minus input (µV)")
+    axes.set_title("Converted error before calibration, transistors (convert)")
+    axes.legend()
+    finish(figure, path)
+
+
+def plot_loop(build, path):
+    import matplotlib.pyplot as plt
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
+    for corner in CORNERS:
+        for position, style in (("vcm", "-"), ("inp", "--")):
+            table = read_columns(os.path.join(build, "readout", "spec", "loop", corner, f"loop_{position}.txt"),
+                                 ["frequency", "loop_db", "loop_deg"])
+            label = f"{corner}, plate on {position}"
+            gain.semilogx(table["frequency"], table["loop_db"], style, color=CORNER_COLOURS[corner], label=label)
+            phase.semilogx(table["frequency"], table["loop_deg"], style, color=CORNER_COLOURS[corner])
+    gain.axhline(0, color="grey", linewidth=0.5)
+    gain.set_ylabel("loop gain (dB)")
+    gain.set_title("Integrator loop gain, extracted OTA (loop)")
+    gain.legend(fontsize=7, ncol=2)
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    finish(figure, path)
+
+
+def plot_startup(build, path):
+    import matplotlib.pyplot as plt
+    table = read_columns(os.path.join(build, "readout", "spec", "startup", "tt", "startup_together.txt"),
+                         ["time", "osc", "avdd", "dvdd", "iref", "vint"])
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    time = table["time"] * 1e6
+    axes.plot(time, table["avdd"], color="grey", label="avdd")
+    axes.plot(time, table["vint"], color="tab:blue", label="vint")
+    axes.plot(time, table["osc"], color="tab:orange", label="osc")
+    axes.set_xlabel("time (µs)")
+    axes.set_ylabel("V")
+    axes.set_title("Power-up, supplies and iref together, tt (startup)")
+    axes.legend(fontsize=8)
+    finish(figure, path)
+
+
+def finish(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    import matplotlib.pyplot as plt
+    plt.close(figure)
+
+
+# the document
+
+def describe_run(build):
+    """Commit and time of the sign-off run that the datasheet reads."""
+    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(os.path.join(build, "readout", "report.json")),
+                                            datetime.timezone.utc)
+    try:
+        commit = subprocess.run(["git", "-C", ROOT, "describe", "--always", "--dirty"], check=True,
+                                capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "outside git"
+    return f"`make signoff` at commit {commit}, finished {stamp:%Y-%m-%d %H:%M} UTC"
+
+
+def build_datasheet(build, out):
+    import matplotlib
+    matplotlib.use("Agg")
+
+    readout_report = read_json(os.path.join(build, "readout", "report.json"))
+    core_report = read_json(os.path.join(build, "core", "report.json"))
+    values = {"readout": read_values(os.path.join(build, "readout", "spec", "values.csv")),
+              "core": read_values(os.path.join(build, "core", "spec", "values.csv"))}
+    statuses = spec_statuses(readout_report, "readout")
+    statuses.update(spec_statuses(core_report, "core"))
+
+    readout_specs = load_specs("signoff/readout.toml")
+    core_specs = load_specs("signoff/core.toml")
+
+    plot_conversion(build, os.path.join(out, "curve_conversion.png"))
+    plot_loop(build, os.path.join(out, "curve_loop_gain.png"))
+    plot_startup(build, os.path.join(out, "curve_startup.png"))
+
+    cycles = {corner: read_cycles(os.path.join(build, "readout", "spec", "convert", corner, "post.log"))
+              for corner in CORNERS}
+    figures = core_report["figures"]
+    fields = {
+        "run": describe_run(build),
+        "readout_verdict": "SIGNOFF " + readout_report["verdict"],
+        "core_verdict": "SIGNOFF " + core_report["verdict"],
+        "readout_table": performance_table(readout_specs, values["readout"], statuses, "readout"),
+        "core_table": performance_table(core_specs, values["core"], statuses, "core"),
+        "ota_area": f"{figures['ota.area_um2']:.0f}",
+        "comparator_area": f"{figures['comparator.area_um2']:.0f}",
+        "conversion_table": conversion_table(cycles),
+        "startup_text": startup_text(readout_specs, values["readout"]),
+        "segment_text": "",
+        "logic_pins": "",
+        "model_text": "",
+    }
+    with open(os.path.join(ROOT, "doc", "datasheet.md.in")) as handle:
+        template = string.Template(handle.read())
+    try:
+        text = template.substitute(fields)
+    except KeyError as error:
+        raise DatasheetError(f"the template names {error}, which the generator does not fill") from None
+    with open(os.path.join(out, "datasheet.md"), "w") as handle:
+        handle.write(text)
+
+
+def startup_text(specs, values):
+    spec = next(spec for spec in specs if spec["name"] == "startup")
+    rows = values.get("startup", [])
+    if not rows:
+        raise DatasheetError("the startup row has no value")
+    numbers = [value for _, value, _ in rows]
+    corners = sorted({corner_of(where) for where, _, _ in rows}, key=CORNERS.index)
+    return (f"{min(numbers):.2f} to {worst(numbers, spec):.2f} periods after the last of its supplies and iref "
+            f"arrives, over three power-up cases (all together, iref 200 µs late, dvdd 200 µs late) at "
+            f"{', '.join(corners)} (startup bench, transistors).")
+
+
+def conversion_table(cycles):
+    lines = ["| Input | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    inputs = [cycle[0] for cycle in cycles[CORNERS[0]]]
+    for index, vx in enumerate(inputs):
+        cells = []
+        for corner in CORNERS:
+            vin, vout = cycles[corner][index][:2]
+            if vin != vx:
+                raise DatasheetError(f"{corner} converted {vin} mV where {CORNERS[0]} converted {vx} mV")
+            cells.append(f"{vout:.3f} mV")
+        lines.append(f"| {vx:g} mV | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", default=os.path.join(ROOT, "build", "signoff"),
+                        help="folder holding the readout and core sign-off runs")
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
+    arguments = parser.parse_args()
+    try:
+        build_datasheet(arguments.build, arguments.out)
+    except DatasheetError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

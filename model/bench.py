@@ -1,0 +1,290 @@
+"""Command bench of the model: block simulations at the corner, the model, and a short transistor run."""
+
+import json
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import noise, oscillator, spice, transistor
+from .netlist import couplings, subckt_lines
+from .period import half_period
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# Periods a segment. With P = 2 the count's quantisation alone gives 4.5 uV at ff_hot and the
+# total misses 5 uV there (5.49 uV), while P = 4 halves the segment boundaries and the pump's
+# flicker grows only from 0.86 to 1.0 uV.
+PERIODS = 4
+MEASUREMENT = 0.1            # s
+PERIOD_CHOICES = (1, 2, 4, 10, 20, 40)
+MEASUREMENT_TIMES = (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0)
+CAP_FACTOR = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}   # the kit's cap_cmim corners
+SLOWEST_CURRENT_MARGIN = 1.05
+PHASE_OF_NET = {"s_in": "signal", "s_ref": "reference"}
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise spice.SimulationError(f"not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def base_values(env):
+    return {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "ROOT": ROOT,
+            "DIR": env["SIGNOFF_DIR"]}
+
+
+def coupling_lines(readout_text):
+    """Deck lines that drive each net coupled to vg at the top level, and the runs that measure them."""
+    lines, runs, phases = [], [], {}
+    for instance, net, model, parameters in couplings(readout_text):
+        lines.append(f"vk_{net} k_{net} 0 dc 0 ac 0")
+        lines.append(f"{instance} k_{net} vg_k {model} {parameters}")
+        runs += [f"alter vk_{net} acmag = 1", "ac lin 1 10k 10k",
+                 "let coupling = imag(i(vvg_k))/omega", f'echo "result couple_{net} = $&coupling"',
+                 f"alter vk_{net} acmag = 0"]
+        if net.endswith("_b"):
+            raise spice.SimulationError(f"{instance}: a complement line couples to vg; the model has no sign for it")
+        phases[net] = PHASE_OF_NET.get(net, "both")
+    return "\n".join(lines), "\n".join(runs), phases
+
+
+def ota_noise_sum(netlist_text):
+    """ngspice lines that add up the output noise of every OTA device in the loop deck."""
+    lines = []
+    for line in subckt_lines(netlist_text, "ota"):
+        words = line.split()
+        models = [word for word in words if word.startswith("sg13_hv_")]
+        if words[0].lower().startswith("x") and models:
+            lines.append(f"let ota = ota + onoise_n.xint.xota.{words[0].lower()}.n{models[0]}^2")
+    if not lines:
+        raise spice.SimulationError("no OTA devices found in the cell netlist")
+    return "\n  ".join(lines)
+
+
+def comparator_ramp(slope, start, low=1.05, high=1.35):
+    """PWL of vin: a hold, up and down at the full rate, then up and down at half of it."""
+    points, time = [(0.0, low), (start, low)], start
+    for rate in (slope, slope / 2):
+        time += (high - low) / rate
+        points.append((time, high))
+        time += (high - low) / rate
+        points.append((time, low))
+    points.append((time + 5e-6, low))
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in points), time + 5e-6
+
+
+def comparator_thresholds(v_up_fast, v_down_fast, v_up_slow, v_down_slow, slope_fast, slope_slow):
+    """(h, delay_up, delay_down) from the thresholds seen at two ramp rates: V(S) = V0 +/- S*td."""
+    delay_up = (v_up_fast - v_up_slow) / (slope_fast - slope_slow)
+    delay_down = (v_down_slow - v_down_fast) / (slope_fast - slope_slow)
+    if delay_up <= 0 or delay_down <= 0:
+        raise spice.SimulationError("the comparator's thresholds do not move out with the ramp rate")
+    up = v_up_slow - slope_slow * delay_up
+    down = v_down_slow + slope_slow * delay_down
+    if up <= down:
+        raise spice.SimulationError("no hysteresis")
+    return (up - down) / 2, delay_up, delay_down
+
+
+def settling_tau(frequency, gain):
+    """Time constant of vint's response to a dump, 1/(2*pi*f3dB) of its gain against an ideal integrator."""
+    gain = np.asarray(gain) / gain[0]
+    below = np.nonzero(gain < 1 / math.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise spice.SimulationError("the integrator's response never falls 3 dB")
+    k = below[0]
+    share = (gain[k - 1] - 1 / math.sqrt(2)) / (gain[k - 1] - gain[k])
+    f3 = frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** share
+    return 1 / (2 * math.pi * f3)
+
+
+def simulate(env, cpu):
+    """Every block simulation, the parameters and spectra they give, and the transistor periods."""
+    folder = env["SIGNOFF_DIR"]
+    values = base_values(env)
+    with open(os.path.join(ROOT, "spice", "readout.sp")) as handle:
+        lines, runs, phases = coupling_lines(handle.read())
+    with open(env["SIGNOFF_NETLIST"]) as handle:
+        netlist_text = handle.read()
+
+    caps, cpu["caps"] = spice.run("caps", dict(values, COUPLINGS=lines, COUPLING_RUNS=runs), folder,
+                                  ["cint", "cl_total", "coff", "cvg_network", "cs", "cs_high", "cplate_total",
+                                   "ron", "leak_vg", "leak_plate", "leak_plate_high", "cgate_n", "cgate_p"]
+                                  + [f"couple_{net}" for net in phases])
+    pump, cpu["pump"] = spice.run("pump", values, folder,
+                                  ["ich_sink", "ich_source", "dump_fall", "dump_rise", "osc_high"])
+    if pump["dump_fall"] * pump["dump_rise"] >= 0:
+        raise spice.SimulationError("the two osc_hv edges dump charge of the same sign")
+
+    slope = 0.5 * (pump["ich_sink"] + pump["ich_source"]) / caps["cint"]
+    ramp, stop = comparator_ramp(slope, 30e-6)
+    comparator, cpu["comparator"] = spice.run(
+        "comparator", dict(values, RAMP=ramp, TSTOP=f"{stop:.9g}", TMAX="20n", TSTART="25u"), folder,
+        ["v_up_fast", "v_down_fast", "v_up_slow", "v_down_slow"])
+    h, delay_up, delay_down = comparator_thresholds(comparator["v_up_fast"], comparator["v_down_fast"],
+                                                    comparator["v_up_slow"], comparator["v_down_slow"],
+                                                    slope, slope / 2)
+
+    loop, cpu["loop"] = spice.run("loop", dict(values, CINT=caps["cint"], OTA_SUM=ota_noise_sum(netlist_text)),
+                                  folder, ["ota_current", "offset_vcm", "offset_inp"])
+    taus, ota_density = [], []
+    for position in ("vcm", "inp"):
+        response = spice.read_columns(os.path.join(folder, f"loop_response_{position}.txt"), ["frequency", "gain"])
+        taus.append(settling_tau(response["frequency"], response["gain"]))
+        spectrum = spice.read_columns(os.path.join(folder, f"loop_noise_{position}.txt"), ["frequency", "total", "ota"])
+        ota_density.append(spectrum["ota"])
+    pump_spectra = [spice.read_columns(os.path.join(folder, f"pump_noise_{side}.txt"), ["frequency", "density"])
+                    for side in ("sink", "source")]
+    comparator_spectrum = spice.read_columns(os.path.join(folder, "comparator_noise.txt"), ["frequency", "density"])
+
+    _, cpu["readout"] = spice.run("readout", dict(values, SWITCH_AT=transistor.SWITCH_AT,
+                                                  STOP_AT=transistor.STOP_AT, SWITCH_BITS="q1 q2",
+                                                  STOP_BITS="q1 q3", TSTOP="4m"), folder, [])
+    t_offset, t_signal = transistor.periods(os.path.join(folder, "readout_osc.txt"))
+
+    avdd = pump["osc_high"]
+    parameters = oscillator.Parameters(
+        avdd=avdd, temperature=float(env["SIGNOFF_TEMP"]) + 273.15,
+        c_s=caps["cs"], c_plate=caps["cplate_total"], c_int=caps["cint"],
+        q_offset=0.5 * (abs(pump["dump_fall"]) + abs(pump["dump_rise"])),
+        c_load=caps["cl_total"] - caps["cint"], i_sink=pump["ich_sink"], i_source=pump["ich_source"],
+        h=h, delay=delay_up + delay_down, r_on=caps["ron"], tau_integrator=max(taus),
+        slew_rate=0.5 * loop["ota_current"] / caps["cl_total"],
+        couplings={phase: sum(caps[f"couple_{net}"] for net, where in phases.items() if where in (phase, "both"))
+                   for phase in ("reference", "signal")},
+        c_gate_n=caps["cgate_n"], c_gate_p=caps["cgate_p"],
+        cs_coefficient=(caps["cs_high"] - caps["cs"]) / caps["cs"] / 0.05,
+        leak_plate=caps["leak_plate"], leak_plate_slope=(caps["leak_plate_high"] - caps["leak_plate"]) / 0.05,
+        leak_vg=caps["leak_vg"])
+    spectra = oscillator.Spectra(
+        pump_frequency=pump_spectra[0]["frequency"], pump_sink=pump_spectra[0]["density"],
+        pump_source=pump_spectra[1]["density"], vint_frequency=spectrum["frequency"],
+        vint_ota=0.5 * (ota_density[0] + ota_density[1]),
+        comparator_frequency=comparator_spectrum["frequency"], comparator_input=comparator_spectrum["density"])
+    measured = {"caps": caps, "pump": pump, "comparator": comparator, "loop": loop,
+                "comparator_slope_v_per_s": slope, "h_v": h, "delay_up_s": delay_up, "delay_down_s": delay_down,
+                "tau_integrator_vcm_s": taus[0], "tau_integrator_inp_s": taus[1]}
+    return parameters, spectra, measured, (t_offset, t_signal)
+
+
+def cycles_for(cycle_time, scale, limit):
+    """Cycles that fit in limit seconds when a cycle lasts cycle_time*scale."""
+    return max(1, int(math.floor(limit / (cycle_time * scale))))
+
+
+def evaluate(parameters, spectra, transistor_periods, cap_kind):
+    """Every figure and table of the model at this corner."""
+    p = parameters
+    readings, deviation = oscillator.transfer(p)
+    t_offset, t_signal = transistor_periods
+    model_offset = oscillator.period(p, "offset", 0.0)
+    model_signal = oscillator.period(p, "signal", p.v_ref)
+    period_errors = [(model_offset - t_offset) / t_offset * 100, (model_signal - t_signal) / t_signal * 100]
+
+    # A cycle at the slowest corner: MIM at wcs and a charge current 5% low.
+    scale = CAP_FACTOR["wcs"] / CAP_FACTOR[cap_kind] * SLOWEST_CURRENT_MARGIN
+    _, cycle_time = oscillator.cycle_of(p, PERIODS, p.v_ref)
+    cycles = cycles_for(cycle_time, scale, MEASUREMENT)
+    terms, worst_input = oscillator.worst_noise(p, spectra, PERIODS, cycles)
+
+    by_segment = {}
+    for periods in PERIOD_CHOICES:
+        _, time = oscillator.cycle_of(p, periods, p.v_ref)
+        count = cycles_for(time, scale, MEASUREMENT)
+        by_segment[periods] = {"cycles": count, "terms_uv": {name: value * 1e6 for name, value in
+                                                             oscillator.worst_noise(p, spectra, periods, count)[0].items()}}
+    by_time = {}
+    for duration in MEASUREMENT_TIMES:
+        count = cycles_for(cycle_time, 1.0, duration)
+        by_time[duration] = {name: value * 1e6 for name, value in
+                             oscillator.worst_noise(p, spectra, PERIODS, count)[0].items()}
+    return {
+        "readings": readings, "deviation_ppm": deviation,
+        "nonlinearity_ppm": oscillator.worst(deviation),
+        "gain_offset_error_pct": oscillator.worst([(r - v) / p.v_ref * 100 for r, v in zip(readings, oscillator.INPUTS)]),
+        "model_offset_period": model_offset, "model_signal_period": model_signal,
+        "period_errors_pct": period_errors, "period_error_pct": oscillator.worst(period_errors),
+        "cycles": cycles, "cycle_time": cycle_time, "slowest_scale": scale,
+        "measurement_time": cycles * cycle_time, "measurement_time_slowest": cycles * cycle_time * scale,
+        "terms": terms, "worst_input": worst_input,
+        "by_segment": by_segment, "by_time": by_time,
+        "model_periods": [oscillator.period(p, "signal", v) for v in oscillator.INPUTS],
+    }
+
+
+def report(env, parameters, measured, transistor_periods, result, cpu):
+    """Figures on stdout and model.json in the run folder."""
+    terms = result["terms"]
+    figures = [
+        ("nonlinearity_ppm", result["nonlinearity_ppm"]),
+        ("noise_uv", terms["total"] * 1e6),
+        ("period_error_pct", result["period_error_pct"]),
+        ("period_error_offset_pct", abs(result["period_errors_pct"][0])),
+        ("period_error_signal_pct", abs(result["period_errors_pct"][1])),
+        ("period_offset_us", result["model_offset_period"] * 1e6),
+        ("period_signal_us", result["model_signal_period"] * 1e6),
+        ("transistor_offset_us", transistor_periods[0] * 1e6),
+        ("transistor_signal_us", transistor_periods[1] * 1e6),
+        ("gain_offset_error_pct", result["gain_offset_error_pct"]),
+        ("segment_periods", PERIODS),
+        ("cycles", result["cycles"]),
+        ("measurement_ms", result["measurement_time"] * 1e3),
+        ("measurement_slowest_ms", result["measurement_time_slowest"] * 1e3),
+        ("worst_input_mv", result["worst_input"] * 1e3),
+    ] + [(f"noise_{name}_uv", value * 1e6) for name, value in terms.items() if name != "total"] + [
+        ("cs_pf", parameters.c_s * 1e12), ("cint_pf", parameters.c_int * 1e12),
+        ("coff_pf", parameters.q_offset / parameters.avdd * 1e12), ("cl_pf", parameters.c_load * 1e12),
+        ("cplate_pf", (parameters.c_plate - parameters.c_s) * 1e12),
+        ("ich_sink_na", parameters.i_sink * 1e9), ("ich_source_na", parameters.i_source * 1e9),
+        ("h_mv", parameters.h * 1e3), ("delay_us", parameters.delay * 1e6), ("ron_kohm", parameters.r_on / 1e3),
+        ("tau_integrator_ns", parameters.tau_integrator * 1e9),
+    ] + [(f"cpu_{name}_s", value) for name, value in cpu.items()]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+    document = {
+        "generated_by": "python3 -m model.bench (signoff command bench model)",
+        "corner": env["SIGNOFF_CORNER"],
+        "parameters": {key: value for key, value in vars(parameters).items()},
+        "measured": measured,
+        "segment_periods": PERIODS, "cycles": result["cycles"],
+        "measurement_s": result["measurement_time"], "measurement_slowest_s": result["measurement_time_slowest"],
+        "noise_uv": {name: value * 1e6 for name, value in terms.items()},
+        "noise_worst_input_v": result["worst_input"],
+        "noise_per_phase_uv": {name: value * 1e6 / math.sqrt(2) for name, value in terms.items()},
+        "noise_by_measurement_time_uv": {f"{key:g}": value for key, value in result["by_time"].items()},
+        "noise_by_segment_periods": {str(key): value for key, value in result["by_segment"].items()},
+        "inputs_v": list(oscillator.INPUTS),
+        "readings_v": result["readings"], "deviation_ppm": result["deviation_ppm"],
+        "nonlinearity_ppm": result["nonlinearity_ppm"],
+        "model_period_s": result["model_periods"],
+        "transistor_period_s": {"offset": transistor_periods[0], "signal_50mv": transistor_periods[1]},
+        "model_period_check_s": {"offset": result["model_offset_period"], "signal_50mv": result["model_signal_period"]},
+        "period_error_pct": result["period_errors_pct"],
+        "cpu_s": cpu,
+    }
+    with open(os.path.join(env["SIGNOFF_DIR"], "model.json"), "w") as handle:
+        json.dump(document, handle, indent=1, default=float)
+
+
+def main():
+    cpu = {}
+    try:
+        env = environment()
+        parameters, spectra, measured, transistor_periods = simulate(env, cpu)
+        cap_kind = os.environ.get("SIGNOFF_CAP", "typ")
+        if cap_kind not in CAP_FACTOR:
+            raise spice.SimulationError(f"unknown capacitor corner {cap_kind}")
+        result = evaluate(parameters, spectra, transistor_periods, cap_kind)
+        report(env, parameters, measured, transistor_periods, result, cpu)
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"error: {error}")
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,68 @@
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "doc"))
+import datasheet  # noqa: E402
+
+CASES = os.path.join(HERE, "cases", "datasheet")
+
+
+def test_cycles_known_answer():
+    cycles = datasheet.read_cycles(os.path.join(CASES, "post_good.log"))
+    assert len(cycles) == 3
+    assert cycles[0] == (-2.0, -2.01508, 107.26, 147.55, 105.64)
+    assert cycles[2][:2] == (50.0, 49.9973)
+
+
+def test_cycles_with_a_missing_figure_fail():
+    with pytest.raises(datasheet.DatasheetError, match="2 cycle lines but 2 inputs and 1 outputs"):
+        datasheet.read_cycles(os.path.join(CASES, "post_short.log"))
+
+
+def test_cycles_garbled_line_fails():
+    with pytest.raises(datasheet.DatasheetError, match="unparsed"):
+        datasheet.read_cycles(os.path.join(CASES, "post_garbled.log"))
+
+
+def test_cycles_missing_file_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no such file"):
+        datasheet.read_cycles(os.path.join(CASES, "absent.log"))
+
+
+def test_values_known_answer():
+    values = datasheet.read_values(os.path.join(CASES, "values.csv"))
+    assert values["conversion"] == [("tt", 0.0301643, "schematic"), ("ss_cold", 0.022404, "schematic")]
+
+
+def test_values_garbled_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no number"):
+        datasheet.read_values(os.path.join(CASES, "values_garbled.csv"))
+
+
+def test_worst_of_a_max_row_in_both_orders():
+    values = datasheet.read_values(os.path.join(CASES, "values.csv"))
+    spec = {"name": "startup", "max": 3}
+    # tt lists the larger value first, ss_cold last
+    assert datasheet.row_cells(spec, values["startup"], ["tt", "ss_cold", "ff_hot"]) == ["2.36", "2.383", ""]
+
+
+def test_worst_of_a_min_row_in_both_orders():
+    values = datasheet.read_values(os.path.join(CASES, "values.csv"))
+    spec = {"name": "phase_margin", "min": 55}
+    # tt lists the smaller value first, ff_hot last
+    assert datasheet.row_cells(spec, values["phase_margin"], ["tt", "ff_hot"]) == ["89.99", "89.91"]
+
+
+def test_worst_needs_a_limit_and_a_value():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.worst([1.0], {"name": "free"})
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.worst([], {"name": "empty", "max": 1})
+
+
+def test_corner_of_places():
+    assert datasheet.corner_of("tt sample 3") == "tt"
+    assert datasheet.corner_of("ss_cold dvdd=1.08 vdd=3.6") == "ss_cold"
