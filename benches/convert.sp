@@ -30,7 +30,8 @@ vp2 p2 0 0
 vp1 p1 0 {dvdd}
 vp0 p0 0 0
 abr_in [osc reset_n p4 p3 p2 p1 p0] [osc_d reset_d p4_d p3_d p2_d p1_d p0_d] to_logic
-aseq [osc_d reset_d p4_d p3_d p2_d p1_d p0_d] [ref_d x_d rst_d] sequencer
+* cycle_start feeds only the period counter, which is not in this deck
+aseq [osc_d reset_d p4_d p3_d p2_d p1_d p0_d] [ref_d x_d rst_d start_d] sequencer
 abr_out [ref_d x_d rst_d] [ref_a x_a rst_a] to_pins
 rsel_ref ref_a sel_ref 1k
 rsel_x x_a sel_x 1k

@@ -13,7 +13,7 @@ module sequencer_reset_tb;
 
     logic top_sel_ref, top_sel_x, top_rst_n, top_valid, top_overflow;
     logic [23:0] top_offset, top_reference, top_signal;
-    logic alone_sel_ref, alone_sel_x, alone_rst_n;
+    logic alone_sel_ref, alone_sel_x, alone_rst_n, alone_cycle_start;
 
     sequencer top (
         .clk(clk), .reset_n(reset_n), .osc(osc), .periods(periods), .cycles(cycles),
@@ -24,7 +24,8 @@ module sequencer_reset_tb;
 
     segment_sequencer alone (
         .osc(osc), .reset_n(reset_n), .periods(periods),
-        .sel_ref(alone_sel_ref), .sel_x(alone_sel_x), .rst_n(alone_rst_n)
+        .sel_ref(alone_sel_ref), .sel_x(alone_sel_x), .rst_n(alone_rst_n),
+        .cycle_start(alone_cycle_start)
     );
 
     always #50 if (clock_on) clk = ~clk;
@@ -38,11 +39,12 @@ module sequencer_reset_tb;
         return count;
     endfunction
 
-    function automatic void look(input string when);
+    // cycle_start decodes P, so it is known only once P is
+    function automatic void look(input string when, input bit with_start = 1'b1);
         int top_bits, alone_bits;
         top_bits = unknown_bits({top_sel_ref, top_sel_x, top_rst_n, top_offset, top_reference, top_signal,
                                  top_valid, top_overflow});
-        alone_bits = unknown_bits({77'b0, alone_sel_ref, alone_sel_x, alone_rst_n});
+        alone_bits = unknown_bits({76'b0, alone_sel_ref, alone_sel_x, alone_rst_n, with_start ? alone_cycle_start : 1'b0});
         looks++;
         unknown += top_bits + alone_bits;
         if (top_bits + alone_bits > 0)
@@ -55,7 +57,7 @@ module sequencer_reset_tb;
         #20.25;
         reset_n = 1'b0;
         #10;
-        look("reset asserted");
+        look("reset asserted", 1'b0);
 
         // inputs settle and the clock starts under reset
         clk = 1'b0;

@@ -84,6 +84,7 @@ module sequencer_tb;
     bit model_started;
     int model_periods, model_cycles;
     bit periods_legal, counting;
+    longint release_edges;
     int sequence_position;
     int measure_position;
     longint last_rise_edges;
@@ -109,6 +110,7 @@ module sequencer_tb;
     function automatic void model_reset();
         checking = 1;
         model_started = 0;
+        counting = 0;
         sequence_position = 0;
         measure_position = 0;
         valid_edge = -10;
@@ -123,21 +125,27 @@ module sequencer_tb;
         expected_narrow_overflow = 0;
     endfunction
 
+    // P and K as the reset is released
+    function automatic void model_release();
+        release_edges = clock_rises();
+        model_periods = periods;
+        model_cycles = cycles;
+        periods_legal = (model_periods >= 1) && (model_periods <= 16);
+    endfunction
+
     // Called at each osc rise, before osc goes high. The edges of a period are the clock rises
     // between its two osc rises, and the counter detects a rise on the third clock rise after it.
+    // The counter misses a rise that comes before the third clock rise after the release, and
+    // counting starts at the first rise that it sees at the start of a cycle.
     function automatic void model_rise();
         logic [1:0] code;
         longint edges;
         edges = clock_rises();
         if (!model_started) begin
             model_started = 1;
-            model_periods = periods;
-            model_cycles = cycles;
-            periods_legal = (model_periods >= 1) && (model_periods <= 16);
-            counting = periods_legal && (model_cycles >= 1);
         end else begin
             if (counting) begin
-                total[phase_of(measure_position, model_periods)] += edges - last_rise_edges;
+                total[phase_of(sequence_position, model_periods)] += edges - last_rise_edges;
                 measure_position++;
                 if (measure_position == 6 * model_periods * model_cycles) begin
                     for (int p = 0; p < 3; p++) begin
@@ -150,6 +158,11 @@ module sequencer_tb;
                 end
             end
             if (periods_legal) sequence_position = (sequence_position + 1) % (6 * model_periods);
+        end
+        if (!counting && periods_legal && model_cycles >= 1 && sequence_position == 0
+            && edges >= release_edges + 3) begin
+            counting = 1;
+            measure_position = 0;
         end
         last_rise_edges = edges;
 
@@ -220,7 +233,8 @@ module sequencer_tb;
     end
 
     // stimulus
-    task automatic restart(input int new_periods, input int new_cycles, input bit osc_high, input bit with_narrow);
+    task automatic release_after(input int new_periods, input int new_cycles, input bit osc_high, input bit with_narrow,
+                                 input int first_rise_ns);
         #1000;
         reset_n = 1'b0;
         model_reset();
@@ -230,12 +244,31 @@ module sequencer_tb;
         cycles = new_cycles[7:0];
         osc = osc_high;
         #1000;
+        model_release();
         reset_n = 1'b1;
-        #(draw(3000, 9000));
+        #(first_rise_ns);
         if (osc_high) begin
             osc = 1'b0;
             #(draw(20000, 80000));
         end
+    endtask
+
+    task automatic restart(input int new_periods, input int new_cycles, input bit osc_high, input bit with_narrow);
+        release_after(new_periods, new_cycles, osc_high, with_narrow, draw(3000, 9000));
+    endtask
+
+    // P and K moved a short time after the first rise
+    task automatic change_after_first_rise(input int delay_ns, input int new_periods, input int new_cycles);
+        int period;
+        period = draw(60000, 250000);
+        model_rise();
+        osc = 1'b1;
+        #(delay_ns);
+        periods = new_periods[4:0];
+        cycles = new_cycles[7:0];
+        #(period / 2 - delay_ns);
+        osc = 1'b0;
+        #(period - period / 2);
     endtask
 
     // osc periods of min_us to max_us with the high half at 30% to 70% of each
@@ -294,12 +327,37 @@ module sequencer_tb;
         oscillate(6, 60, 90);
         finish_run();
 
-        // P and K held from the first rise
+        // P and K held from the release
         restart(3, 2, 1'b0, 1'b1);
         oscillate(5, 60, 250);
         periods = 5'd7;
         cycles = 8'd9;
         oscillate(2 * 6 * 3 * 2 - 5, 60, 250);
+        finish_run();
+
+        // P and K moved 30 to 300 ns after the first rise, while the counter is still detecting it
+        restart(2, 1, 1'b0, 1'b1);
+        change_after_first_rise(100, 4, 1);
+        oscillate(2 * 6 * 2 - 1, 60, 250);
+        finish_run();
+        restart(4, 2, 1'b0, 1'b1);
+        change_after_first_rise(draw(30, 300), 2, 1);
+        oscillate(2 * 6 * 4 * 2 - 1, 60, 250);
+        finish_run();
+        restart(3, 1, 1'b0, 1'b0);
+        change_after_first_rise(draw(30, 300), 3, 2);
+        oscillate(3 * 6 * 3 - 1, 60, 250);
+        finish_run();
+
+        // First rise 20 to 300 ns after the release. The counter misses a rise inside its reset
+        // synchroniser and must then wait for the next cycle instead of counting out of step.
+        for (int delay = 20; delay <= 300; delay += 40) begin
+            release_after(2, 1, 1'b0, 1'b0, delay);
+            oscillate(3 * 6 * 2, 60, 250);
+            finish_run();
+        end
+        release_after(1, 2, 1'b0, 1'b1, 120);
+        oscillate(3 * 6 * 2, 60, 250);
         finish_run();
 
         // osc already high at release

@@ -100,6 +100,25 @@ def read_cycles(path):
     return [(vin, vout) + period for vin, vout, period in zip(figures["vx_in_mv"], figures["vx_out_mv"], periods)]
 
 
+def read_figures(path, names):
+    """Figures printed as 'name = number' in a bench's log."""
+    if not os.path.exists(path):
+        raise DatasheetError(f"{path}: no such file")
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"^([a-z_0-9]+) = (\S+)$", line.strip())
+            if match and match.group(1) in names:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise DatasheetError(f"{path}: unparsed figure line: {line.strip()}") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: no figure {' '.join(missing)}")
+    return figures
+
+
 def read_columns(path, names):
     """Named columns of a wrdata table written with wr_singlescale and wr_vecnames."""
     if not os.path.exists(path):
@@ -209,6 +228,71 @@ def load_specs(config):
     return specs
 
 
+# the model
+
+NOISE_TERMS = [("kt_c", "kT/C sampling, source included"), ("ota", "OTA at the crossings"),
+               ("comparator", "comparator"), ("pump_white", "charge current, white"),
+               ("pump_flicker", "charge current, flicker"), ("quantisation", "10 MHz count quantisation")]
+
+
+def load_models(build):
+    models = {}
+    for corner in CORNERS:
+        model = read_json(os.path.join(build, "readout", "spec", "model", corner, "model.json"))
+        for key in ("parameters", "segment_periods", "cycles", "noise_uv", "inputs_v", "deviation_ppm",
+                    "model_period_s", "transistor_period_s", "noise_by_measurement_time_uv",
+                    "measurement_slowest_s"):
+            if key not in model:
+                raise DatasheetError(f"the model's output at {corner} has no {key}")
+        models[corner] = model
+    return models
+
+
+def segment_choice(models):
+    """P and K, which every corner's model must have chosen alike."""
+    choices = {(model["segment_periods"], model["cycles"]) for model in models.values()}
+    if len(choices) != 1:
+        raise DatasheetError(f"the corners chose different P and K: {sorted(choices)}")
+    return choices.pop()
+
+
+def parameter_table(models):
+    rows = [("Cs", "pF", lambda p: p["c_s"] * 1e12), ("Cint", "pF", lambda p: p["c_int"] * 1e12),
+            ("Offset charge Coff·avdd", "pC", lambda p: p["q_offset"] * 1e12),
+            ("Load on vint", "pF", lambda p: p["c_load"] * 1e12),
+            ("Ich, sink", "nA", lambda p: p["i_sink"] * 1e9), ("Ich, source", "nA", lambda p: p["i_source"] * 1e9),
+            ("Hysteresis h", "mV", lambda p: p["h"] * 1e3), ("Delay per half", "µs", lambda p: p["delay"] * 1e6),
+            ("Sampler switch Ron", "kΩ", lambda p: p["r_on"] * 1e-3),
+            ("Integrator time constant", "µs", lambda p: p["tau_integrator"] * 1e6)]
+    lines = ["| Parameter | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for name, unit, pick in rows:
+        cells = [number(pick(models[corner]["parameters"])) for corner in CORNERS]
+        lines.append(f"| {name} ({unit}) | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def noise_table(models):
+    lines = ["| Term | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for key, name in NOISE_TERMS + [("total", "**total**")]:
+        cells = []
+        for corner in CORNERS:
+            terms = models[corner]["noise_uv"]
+            if key not in terms:
+                raise DatasheetError(f"the model's noise at {corner} has no term {key}")
+            cells.append(f"{terms[key]:.2f}")
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def period_table(models):
+    lines = ["| Period | Source | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for key, name in (("offset", "offset"), ("signal_50mv", "signal at 50 mV")):
+        for source, label in (("model_period_check_s", "model"), ("transistor_period_s", "transistors")):
+            cells = [f"{models[corner][source][key] * 1e6:.2f} µs" for corner in CORNERS]
+            lines.append(f"| {name} | {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 # curves
 
 def plot_conversion(build, path):
@@ -262,6 +346,58 @@ def plot_startup(build, path):
     finish(figure, path)
 
 
+def plot_nonlinearity(models, path):
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    for corner in CORNERS:
+        model = models[corner]
+        axes.plot(np.array(model["inputs_v"]) * 1e3, model["deviation_ppm"], ".-",
+                  color=CORNER_COLOURS[corner], label=corner)
+    axes.set_xlabel("input Vx (mV)")
+    axes.set_ylabel("deviation (ppm of full scale)")
+    axes.set_title("Nonlinearity after two-point calibration (model)")
+    axes.legend()
+    finish(figure, path)
+
+
+def plot_noise_time(models, corner, path):
+    import matplotlib.pyplot as plt
+    table = models[corner]["noise_by_measurement_time_uv"]
+    times = sorted(table, key=float)
+    seconds = np.array([float(time) for time in times])
+    figure, axes = plt.subplots(figsize=(6, 3.8))
+    for key, name in NOISE_TERMS + [("total", "total")]:
+        axes.loglog(seconds * 1e3, [table[time][key] for time in times], "-" if key != "total" else "k-",
+                    linewidth=1 if key != "total" else 2, label=name)
+    axes.axhline(5, color="grey", linestyle=":", linewidth=1)
+    axes.axvline(100, color="grey", linestyle=":", linewidth=1)
+    axes.set_xlabel("measurement time (ms)")
+    axes.set_ylabel("input-referred noise (µVrms)")
+    axes.set_title(f"Noise by term, {corner}, 50 mV (model, estimate)")
+    axes.legend(fontsize=7)
+    finish(figure, path)
+
+
+def plot_period(models, cycles, path):
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    for corner in CORNERS:
+        model = models[corner]
+        colour = CORNER_COLOURS[corner]
+        axes.plot(np.array(model["inputs_v"]) * 1e3, np.array(model["model_period_s"]) * 1e6, "-",
+                  color=colour, label=f"{corner}, model")
+        short = model["transistor_period_s"]
+        axes.plot([0, 50], [short["offset"] * 1e6, short["signal_50mv"] * 1e6], "s", color=colour,
+                  markerfacecolor="none", label=f"{corner}, transistors (model bench)")
+        signal = [(cycle[0], cycle[4]) for cycle in cycles[corner]]
+        axes.plot([vin for vin, _ in signal], [period for _, period in signal], "x", color=colour)
+    axes.set_xlabel("input Vx (mV)")
+    axes.set_ylabel("signal period (µs)")
+    axes.set_title("Period against input: model lines, transistors marked (x: convert)")
+    axes.legend(fontsize=7)
+    finish(figure, path)
+
+
 def finish(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=90)
@@ -303,6 +439,12 @@ def build_datasheet(build, out):
 
     cycles = {corner: read_cycles(os.path.join(build, "readout", "spec", "convert", corner, "post.log"))
               for corner in CORNERS}
+    models = load_models(build)
+    periods, repeats = segment_choice(models)
+    noisiest = max(CORNERS, key=lambda corner: models[corner]["noise_uv"]["total"])
+    plot_nonlinearity(models, os.path.join(out, "curve_nonlinearity.png"))
+    plot_noise_time(models, noisiest, os.path.join(out, "curve_noise.png"))
+    plot_period(models, cycles, os.path.join(out, "curve_period.png"))
     figures = core_report["figures"]
     fields = {
         "run": describe_run(build),
@@ -314,9 +456,15 @@ def build_datasheet(build, out):
         "comparator_area": f"{figures['comparator.area_um2']:.0f}",
         "conversion_table": conversion_table(cycles),
         "startup_text": startup_text(readout_specs, values["readout"]),
-        "segment_text": "",
+        "segment_text": segment_text(models, periods, repeats),
+        "parameter_table": parameter_table(models),
+        "noise_table": noise_table(models),
+        "period_table": period_table(models),
+        "noisiest": noisiest,
+        "noise_worst": f"{models[noisiest]['noise_uv']['total']:.2f}",
+        "stretch_text": "",
+        "flow_text": flow_text(build),
         "logic_pins": "",
-        "model_text": "",
     }
     with open(os.path.join(ROOT, "doc", "datasheet.md.in")) as handle:
         template = string.Template(handle.read())
@@ -326,6 +474,25 @@ def build_datasheet(build, out):
         raise DatasheetError(f"the template names {error}, which the generator does not fill") from None
     with open(os.path.join(out, "datasheet.md"), "w") as handle:
         handle.write(text)
+
+
+def flow_text(build):
+    figures = read_figures(os.path.join(build, "readout", "spec", "flow", "tt", "command.log"),
+                           ["routing_violations", "setup_slack_ns", "hold_slack_ns", "cells",
+                            "cell_area_um2", "die_area_um2"])
+    return (f"The kit's stock OpenROAD flow places and routes the logic in {figures['die_area_um2']:.0f} µm² "
+            f"({figures['cells']:.0f} cells, {figures['cell_area_um2']:.0f} µm² of cells) with "
+            f"{figures['routing_violations']:.0f} routing violations. Timed at the slow (1.08 V, 125 °C) and "
+            f"fast (1.32 V, -40 °C) corners with a 5% derate, its worst setup slack is "
+            f"{figures['setup_slack_ns']:.2f} ns and its worst hold slack {figures['hold_slack_ns']:.3f} ns "
+            f"(flow bench).")
+
+
+def segment_text(models, periods, repeats):
+    slowest = max(model["measurement_slowest_s"] for model in models.values())
+    return (f"The model chooses P = {periods} and K = {repeats}, so a measurement of {6 * periods * repeats} "
+            f"periods ({2 * periods * repeats} a phase) takes {slowest * 1e3:.1f} ms at the slowest corner "
+            f"(worst-case capacitors, 5% less charge current).")
 
 
 def startup_text(specs, values):

@@ -1,17 +1,20 @@
 `timescale 1ns / 1ps
 
-// Period counter of the readout on the 10 MHz clock. It synchronises osc through two flops,
-// follows the same segments as the segment sequencer from the first osc rise after reset, and
-// adds the clock edges of every period to the count of its phase (offset, reference, signal).
-// After K cycles of six P-period segments the counts are loaded into the outputs with a one-clock
-// valid, and the next measurement starts on the same osc rise.
+// Period counter of the readout on the 10 MHz clock. It synchronises osc, the selects and
+// cycle_start through two flops each, takes the phase of every period from the selects at the rise
+// that opens it, and adds the clock edges of the period to the count of that phase. We keep no
+// segment count here, so the counter cannot drift out of step with the selects. Counting starts at
+// the first cycle start that the counter sees, and after K cycles the counts are loaded into the
+// outputs with a one-clock valid while the next measurement starts on the same osc rise.
 module period_counter #(
     parameter int WIDTH = 24
 ) (
     input  logic             clk,
     input  logic             reset_n,
     input  logic             osc,
-    input  logic [4:0]       periods,
+    input  logic             sel_ref,
+    input  logic             sel_x,
+    input  logic             cycle_start,
     input  logic [7:0]       cycles,
     output logic [WIDTH-1:0] count_offset,
     output logic [WIDTH-1:0] count_reference,
@@ -20,22 +23,24 @@ module period_counter #(
     output logic             overflow
 );
 
-    localparam logic [2:0] LAST_SEGMENT = 3'd5;
+    localparam logic [1:0] OFFSET = 2'd0, REFERENCE = 2'd1, SIGNAL = 2'd2;
 
     logic [1:0] reset_sync;
     logic local_reset_n;
     logic [1:0] osc_sync;
     logic osc_last;
+    logic [1:0] ref_sync;
+    logic [1:0] x_sync;
+    logic [1:0] start_sync;
     logic rise;
+    logic new_cycle;
 
-    logic started;
-    logic [4:0] held_periods;
     logic [7:0] held_cycles;
     logic legal;
-    logic [3:0] period;
-    logic [2:0] segment;
+    logic started;
+    logic last_start;
+    logic [1:0] phase;
     logic [7:0] cycle;
-    logic segment_done;
     logic measurement_done;
 
     logic [WIDTH-1:0] total_offset;
@@ -52,58 +57,64 @@ module period_counter #(
     logic [WIDTH-1:0] next_reference;
     logic [WIDTH-1:0] next_signal;
 
-    // Reset release synchroniser. The first osc rise must come at least three clocks after the
-    // release to be seen. The oscillator's first crossing comes microseconds after rst_n rises.
+    // Reset release synchroniser. An osc rise before the third clock rise after the release is
+    // not seen, and counting then starts at the next cycle.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) reset_sync <= 2'b00;
         else reset_sync <= {reset_sync[0], 1'b1};
     end
     assign local_reset_n = reset_sync[1];
 
-    // osc synchroniser and rise detect
-    // The stages reset high, so an osc that is already high at release is not taken as a rise.
+    // Synchronisers and rise detect. The selects and cycle_start change only on falling osc edges,
+    // at least a half period before the next rise, so they are steady when that rise is detected.
+    // The osc stages reset high, so an osc that is already high at release is not taken as a rise.
     always_ff @(posedge clk or negedge local_reset_n) begin
         if (!local_reset_n) begin
             osc_sync <= 2'b11;
             osc_last <= 1'b1;
+            ref_sync <= 2'b00;
+            x_sync <= 2'b00;
+            start_sync <= 2'b00;
         end else begin
             osc_sync <= {osc_sync[0], osc};
             osc_last <= osc_sync[1];
+            ref_sync <= {ref_sync[0], sel_ref};
+            x_sync <= {x_sync[0], sel_x};
+            start_sync <= {start_sync[0], cycle_start};
         end
     end
     assign rise = osc_sync[1] && !osc_last;
 
-    // P (1 to 16) and K (1 to 255) are held from the first osc rise until the next reset. With
-    // either outside its range nothing is counted and valid never rises. With WIDTH = 24 a phase
-    // holds 2PK periods of up to 6.9 ms at P*K = 120, and of up to 205 us at P*K = 4080.
-    assign legal = (held_periods != 5'd0) && (held_periods <= 5'd16) && (held_cycles != 8'd0);
-    assign segment_done = ({1'b0, period} == held_periods - 5'd1);
-    assign measurement_done = segment_done && (segment == LAST_SEGMENT) && (cycle == held_cycles - 8'd1);
+    // K (1 to 255) is taken while reset_n is low and held from its release. With K = 0, or with a
+    // P that keeps cycle_start low, nothing is counted and valid never rises. With WIDTH = 24 a
+    // phase holds 2PK periods of up to 6.9 ms at P*K = 120, and of up to 205 us at P*K = 4080.
+    always_latch begin
+        if (!reset_n) held_cycles <= cycles;
+    end
+    assign legal = (held_cycles != 8'd0);
 
-    // segment position
+    // A cycle begins at a rise that finds cycle_start high after a rise that found it low, so a
+    // second rise inside the first period is not taken as another cycle.
+    assign new_cycle = rise && start_sync[1] && !last_start;
+    assign measurement_done = started && new_cycle && (cycle == held_cycles - 8'd1);
+
+    // cycle position and the phase of the period in progress
     always_ff @(posedge clk or negedge local_reset_n) begin
         if (!local_reset_n) begin
             started <= 1'b0;
-            held_periods <= 5'd0;
-            held_cycles <= 8'd0;
-            period <= 4'd0;
-            segment <= 3'd0;
+            last_start <= 1'b0;
+            phase <= OFFSET;
             cycle <= 8'd0;
-        end else if (!started) begin
-            held_periods <= periods;
-            held_cycles <= cycles;
-            started <= rise;
-        end else if (legal && rise) begin
-            if (!segment_done) begin
-                period <= period + 4'd1;
-            end else begin
-                period <= 4'd0;
-                if (segment != LAST_SEGMENT) begin
-                    segment <= segment + 3'd1;
-                end else begin
-                    segment <= 3'd0;
-                    cycle <= measurement_done ? 8'd0 : cycle + 8'd1;
-                end
+        end else if (rise) begin
+            last_start <= start_sync[1];
+            // both selects high counts as offset, as the readout takes it
+            if (ref_sync[1] && !x_sync[1]) phase <= REFERENCE;
+            else if (x_sync[1] && !ref_sync[1]) phase <= SIGNAL;
+            else phase <= OFFSET;
+            if (!started) begin
+                started <= legal && new_cycle;
+            end else if (new_cycle) begin
+                cycle <= measurement_done ? 8'd0 : cycle + 8'd1;
             end
         end
     end
@@ -113,9 +124,9 @@ module period_counter #(
     // to the one that closes it. The rounding of a boundary shared by two phases therefore enters
     // both, with opposite signs, and no edge of a measurement is lost or counted twice. A count
     // that would pass all ones stays there, and overflow is asserted with that measurement.
-    assign in_offset = (segment == 3'd0) || (segment == 3'd5);
-    assign in_reference = (segment == 3'd1) || (segment == 3'd4);
-    assign in_signal = !in_offset && !in_reference;
+    assign in_offset = (phase == OFFSET);
+    assign in_reference = (phase == REFERENCE);
+    assign in_signal = (phase == SIGNAL);
     assign current = in_offset ? total_offset : (in_reference ? total_reference : total_signal);
     assign full = &current;
     assign bumped = full ? current : current + 1'b1;
@@ -129,8 +140,8 @@ module period_counter #(
             total_reference <= '0;
             total_signal <= '0;
             saturated <= 1'b0;
-        end else if (started && legal) begin
-            if (rise && measurement_done) begin
+        end else if (started) begin
+            if (measurement_done) begin
                 total_offset <= '0;
                 total_reference <= '0;
                 total_signal <= '0;
@@ -153,8 +164,8 @@ module period_counter #(
             overflow <= 1'b0;
             valid <= 1'b0;
         end else begin
-            valid <= started && legal && rise && measurement_done;
-            if (started && legal && rise && measurement_done) begin
+            valid <= measurement_done;
+            if (measurement_done) begin
                 count_offset <= next_offset;
                 count_reference <= next_reference;
                 count_signal <= next_signal;

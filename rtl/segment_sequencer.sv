@@ -2,15 +2,17 @@
 
 // Segment sequencer of the readout, clocked by the oscillator itself. It steps the sampler
 // through the segments offset, reference, signal, signal, reference, offset of P periods each
-// and then repeats. Periods are counted on falling osc edges, so the selects change only while
-// osc is low and every period, timed from rising edge to rising edge, lies wholly in one segment.
+// and then repeats. Periods are counted on falling osc edges, so the selects and cycle_start change
+// only while osc is low and every period, timed from rising edge to rising edge, lies wholly in one
+// segment. cycle_start marks the first period of every cycle for the period counter.
 module segment_sequencer (
     input  logic       osc,
     input  logic       reset_n,
     input  logic [4:0] periods,
     output logic       sel_ref,
     output logic       sel_x,
-    output logic       rst_n
+    output logic       rst_n,
+    output logic       cycle_start
 );
 
     localparam logic [2:0] LAST_SEGMENT = 3'd5;
@@ -27,21 +29,23 @@ module segment_sequencer (
     // integrator shorted until then, and the first crossing comes microseconds later.
     assign rst_n = reset_n;
 
-    // P is held from the first osc rise until the next reset, so a fall before that rise is
-    // ignored. A P outside 1 to 16 keeps both selects low (offset).
+    // P is taken while reset_n is low and held from its release, in a latch, so that the period
+    // counter sees the same P without sampling it in its own clock domain.
+    always_latch begin
+        if (!reset_n) held_periods <= periods;
+    end
+
+    // The first osc rise starts the sequence, so a fall before it is ignored. A P outside 1 to 16
+    // keeps both selects low (offset) and cycle_start low.
     always_ff @(posedge osc or negedge reset_n) begin
-        if (!reset_n) begin
-            started <= 1'b0;
-            held_periods <= 5'd0;
-        end else if (!started) begin
-            started <= 1'b1;
-            held_periods <= periods;
-        end
+        if (!reset_n) started <= 1'b0;
+        else started <= 1'b1;
     end
 
     assign legal = (held_periods != 5'd0) && (held_periods <= 5'd16);
     assign segment_done = ({1'b0, period} == held_periods - 5'd1);
     assign next_segment = (segment == LAST_SEGMENT) ? 3'd0 : segment + 3'd1;
+    assign cycle_start = legal && (segment == 3'd0) && (period == 4'd0);
 
     // period and segment counters
     always_ff @(negedge osc or negedge reset_n) begin

@@ -19,20 +19,25 @@ module sequencer #(
     output logic             overflow
 );
 
+    logic cycle_start;
+
     segment_sequencer segments (
         .osc(osc),
         .reset_n(reset_n),
         .periods(periods),
         .sel_ref(sel_ref),
         .sel_x(sel_x),
-        .rst_n(rst_n)
+        .rst_n(rst_n),
+        .cycle_start(cycle_start)
     );
 
     period_counter #(.WIDTH(WIDTH)) counter (
         .clk(clk),
         .reset_n(reset_n),
         .osc(osc),
-        .periods(periods),
+        .sel_ref(sel_ref),
+        .sel_x(sel_x),
+        .cycle_start(cycle_start),
         .cycles(cycles),
         .count_offset(count_offset),
         .count_reference(count_reference),

@@ -66,3 +66,23 @@ def test_worst_needs_a_limit_and_a_value():
 def test_corner_of_places():
     assert datasheet.corner_of("tt sample 3") == "tt"
     assert datasheet.corner_of("ss_cold dvdd=1.08 vdd=3.6") == "ss_cold"
+
+
+def test_figures_known_answer():
+    figures = datasheet.read_figures(os.path.join(CASES, "flow_good.log"), ["setup_slack_ns", "hold_slack_ns"])
+    assert figures == {"setup_slack_ns": 59.626, "hold_slack_ns": 0.1875}
+
+
+def test_figures_garbled_or_missing_fail():
+    with pytest.raises(datasheet.DatasheetError, match="unparsed"):
+        datasheet.read_figures(os.path.join(CASES, "flow_garbled.log"), ["setup_slack_ns"])
+    with pytest.raises(datasheet.DatasheetError, match="no figure die_area_um2"):
+        datasheet.read_figures(os.path.join(CASES, "flow_good.log"), ["cells", "die_area_um2"])
+
+
+def test_segment_choice_must_agree():
+    same = {"tt": {"segment_periods": 4, "cycles": 26}, "ff_hot": {"segment_periods": 4, "cycles": 26}}
+    assert datasheet.segment_choice(same) == (4, 26)
+    differ = {"tt": {"segment_periods": 4, "cycles": 26}, "ff_hot": {"segment_periods": 4, "cycles": 27}}
+    with pytest.raises(datasheet.DatasheetError, match="different P and K"):
+        datasheet.segment_choice(differ)

@@ -34,7 +34,13 @@ the three-signal ratio Vx = Vref·(Tx − Toff)/(Tref − Toff) cancels gain and
 | `spice/switch_driver.sp` | phase decode, break-before-make, reset |
 | `spice/level_up.sp`, `spice/level_down.sp` | dvdd to avdd and back, with the dvdd-loss reset in level_up |
 | `spice/readout.sp` | the top level (level above) |
-| `rtl/sequencer.sv` | segment sequencer, run in the benches through d_cosim with Icarus |
+| `rtl/segment_sequencer.sv` | segment sequencer on osc, run in the analog benches through d_cosim with Icarus |
+| `rtl/period_counter.sv` | period counter on the 10 MHz clock with the three 24-bit phase counts |
+| `rtl/sequencer.sv` | top of the logic, wrapping both |
+| `benches/sequencer_tb.sv`, `benches/sequencer_reset_tb.sv` | Icarus testbench against a reference model, and the reset test |
+| `flow/` | the kit's stock OpenROAD flow on the sequencer, and its timing at the slow and fast corners |
+| `model/` | the model of errors and noise, with its block simulations (`model/README.md`) |
+| `doc/datasheet.py` | writes `doc/datasheet.md` and its curves from the last sign-off run |
 | `layout/*.tcl` | Magic scripts of the drawn core, from the kit's device generators |
 | `layout/rules.py` | our own measurement of LU.b and the wide-metal spacing on the drawn GDS |
 | `layout/merge_fingers.py` | merges the extracted fingers into multi-finger devices for the whole-circuit benches |

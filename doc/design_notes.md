@@ -10,6 +10,24 @@ saw a falling reset edge and stayed X. Verilog takes an asynchronous reset only 
 gate-level flop is level sensitive. The convert bench now drives the sequencer's reset high for 0.5 µs
 before pulling it low, while the analog supplies are still below 0.2 V.
 
+**An osc already high at reset release would have counted as a rise.** The period counter's
+synchroniser was first reset low, so an osc that was high at release looked like a rise, while the
+segment sequencer waits for a real one, and the two would have disagreed about the segments. The
+synchroniser stages now reset high. A copy of the counter with the stages reset low fails 9 checks in
+the testbench's "osc high at release" run.
+
+**The timing script missed endpoints.** Asking for the worst paths to the clock clk left out the output
+ports, so the worst setup slack read 79.6 ns instead of 59.6 ns (the reset_n to rst_n path).
+flow/sta.tcl now takes each endpoint's worst path and groups it by its capturing clock.
+
+**The first testbench had model errors and was slow.** It checked outputs before the first reset, put
+a reset edge on a clock edge, and did not wrap the segment index after six segments, so its expected
+counts were wrong for K > 1. Checks now start at the first reset, every stimulus edge sits 0.25 ns off
+the clock grid, and the index wraps. It also took 78 s of CPU, because it formatted a message on every
+check and compared outputs on every clock. Messages are now built only on a failure and outputs are
+judged when they change and at the expected valid edge, which brings it to about 13 s. Icarus 13 has
+no queues of unpacked structs, so the testbench keeps parallel queues.
+
 ## Integrator and loop bench
 
 **Loop gain came out conjugated.** The current-injection ratio of the double-injection method had its
