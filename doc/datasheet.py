@@ -14,6 +14,9 @@ import tomllib
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from measure import MeasureError, read_table  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 CYCLE = re.compile(r"^cycle (\d+): +(-?[\d.]+) mV in, +(-?[\d.]+) mV out, "
@@ -120,21 +123,11 @@ def read_figures(path, names):
 
 
 def read_columns(path, names):
-    """Named columns of a wrdata table written with wr_singlescale and wr_vecnames."""
-    if not os.path.exists(path):
-        raise DatasheetError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise DatasheetError(f"{path}: unparsed line ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != len(header):
-        raise DatasheetError(f"{path}: {len(header)} names but a table of shape {data.shape}")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise DatasheetError(f"{path}: no column {' '.join(missing)}")
-    return {name: data[:, header.index(name)] for name in names}
+    """Named columns of a wrdata table, read as the benches' own measurements read them."""
+    try:
+        return read_table(path, names)
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
 
 
 # tables
@@ -462,7 +455,8 @@ def build_datasheet(build, out):
         "period_table": period_table(models),
         "noisiest": noisiest,
         "noise_worst": f"{models[noisiest]['noise_uv']['total']:.2f}",
-        "stretch_text": "",
+        "stretch_text": stretch_text(models[noisiest], noisiest),
+        "largest_term": largest_term(models[noisiest]),
         "flow_text": flow_text(build),
         "logic_pins": "",
     }
@@ -476,6 +470,35 @@ def build_datasheet(build, out):
         handle.write(text)
 
 
+# MIM area of Cs (four 57.7 µm squares) and Cint (one 63.2 µm square), from spice/sampler.sp and
+# spice/integrator.sp
+SAMPLER_MIM_UM2 = 4 * 57.7 ** 2 + 63.2 ** 2
+
+
+def stretch_text(model, corner):
+    options = model.get("stretch_options")
+    if not options:
+        raise DatasheetError(f"the model's output at {corner} has no stretch_options")
+    built = next((option for option in options if option["option"] == "as built"), None)
+    if built is None:
+        raise DatasheetError(f"the model's stretch options at {corner} have no 'as built' entry")
+    lines = ["| Change | K | Noise in 100 ms |", "|---|---|---|"]
+    for option in options:
+        lines.append(f"| {option['option']} | {option['cycles']} | {option['noise_uv']:.2f} µVrms |")
+    verdict = "is met" if built["noise_uv"] <= 2 else f"is not met ({built['noise_uv']:.2f} µVrms)"
+    reaching = [option["option"] for option in options if option["noise_uv"] <= 2]
+    first = (f"The first change in the table that reaches 2 µVrms is: {reaching[0]}." if reaching
+             else "None of these changes reaches 2 µVrms.")
+    return (f"The 2 µVrms stretch row {verdict}. The model at {corner}, with P = {model['segment_periods']} "
+            f"and K fitted to 100 ms for each change, shows what it would take:\n\n" + "\n".join(lines) +
+            f"\n\n{first} Every factor on Cs and Cint adds about {SAMPLER_MIM_UM2 / 1e6:.3f} mm² of MIM and "
+            f"lengthens the period unless Ich grows with it, so fewer periods fit in 100 ms. Halving the "
+            f"charge current's noise (its κ) or a faster count clock acts on one term alone. The OTA and "
+            f"comparator terms hardly move, because their noise enters as Cint·vn and is referred to the "
+            f"input through Cs, and the two grow together. A 40 MHz count clock is outside the "
+            f"specification's 10 MHz bench clock.")
+
+
 def flow_text(build):
     figures = read_figures(os.path.join(build, "readout", "spec", "flow", "tt", "command.log"),
                            ["routing_violations", "setup_slack_ns", "hold_slack_ns", "cells",
@@ -486,6 +509,12 @@ def flow_text(build):
             f"fast (1.32 V, -40 °C) corners with a 5% derate, its worst setup slack is "
             f"{figures['setup_slack_ns']:.2f} ns and its worst hold slack {figures['hold_slack_ns']:.3f} ns "
             f"(flow bench).")
+
+
+def largest_term(model):
+    terms = model["noise_uv"]
+    key, name = max(NOISE_TERMS, key=lambda term: terms[term[0]])
+    return f"{name} ({terms[key]:.2f} µVrms)"
 
 
 def segment_text(models, periods, repeats):

@@ -6,8 +6,9 @@ it by hand and reported only faults they could show. A second reading of the pla
 11, also worked by hand. Findings 12 to 17 came from the review of the first circuit on transistors.
 The changes that followed (filtered pump gates, a sink reference of its own, two-period segments, the
 merged extraction) were read once more by a reviewer who had no part in them, with scratch
-simulations, which added findings 18 to 20. Every fix below is in the design. The last column names the run that shows it;
-"pending" means the part that will show it is not built yet and stands in ``signoff/pending``.
+simulations, which added findings 18 to 20. The split of the sequencer into a segment sequencer and a
+period counter, and the model's choice of the segment length, were read by another reviewer with
+Icarus probes and scripts, which added findings 21 to 24. Every fix below is in the design. The last column names the run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -26,26 +27,26 @@ simulations, which added findings 18 to 20. Every fix below is in the design. Th
      - osc_hv is the net that drives Coff, and the plate is on the input while osc_hv is high, so both
        dumps push vint the same way.
      - ``convert``: ``period_step_us``, the 50 mV period less the offset period, must be near
-       +2·Cs·50 mV/Ich (about +40 µs at tt). ``model_agreement`` pending.
+       +2·Cs·50 mV/Ich (about +40 µs at tt). ``model``: ``period_error_pct`` (``model_agreement``).
    * - 2
      - An inverting level_down made osc low while the plate was on the input, so a select change moved
        the plate in the middle of a half period and -2 mV read as -2.84 mV.
      - high: conversion
      - level_down is non-inverting. The sequencer changes the selects on falling edges of osc only.
-     - ``convert``: ``select_changes_high`` = 0 with the sequencer in d_cosim. Sequencer testbench
-       pending.
+     - ``convert``: ``select_changes_high`` = 0 with the sequencer in d_cosim. ``sequencer``: the
+       testbench checks that no select changes while osc is high.
    * - 3
      - The period figures left out the Cint·2h term (12 to 24 µs a half), so 100 ms held about 240
        periods a phase, not 330.
      - medium: noise margin
      - Every period figure carries Cint·2h, and segments are mirrored with P·K ≤ 120.
-     - ``convert``: ``period_off_us``. Model noise row pending.
+     - ``convert``: ``period_off_us``. ``model``: ``noise_uv``, with K sized for the slowest period.
    * - 4
      - The model took capacitances at their drawn values while cap_cmim moves ±10% with its corner and
        Ich does not, so the model period was off by -9% and +11% at the extreme corners.
      - high: model agreement
      - The model bench measures every capacitance by simulation at its corner.
-     - Pending (model bench).
+     - ``model``: every capacitance from its caps deck at the corner; ``period_error_pct``.
    * - 5
      - The loop bench had no DC operating point, because vg sees only capacitors and the pump, and it
        tested only the plate on vcm. With the plate on inp the feedback factor rises to about 0.76.
@@ -70,7 +71,7 @@ simulations, which added findings 18 to 20. Every fix below is in the design. Th
      - medium: noise
      - Source and sink W·L ≥ 1000 µm² each, and the segments run offset, reference, signal, signal,
        reference, offset.
-     - Device sizes in the charge pump. Model noise row pending.
+     - Device sizes in the charge pump. ``model``: the pump's ``.noise`` through the segment sequence.
    * - 9
      - gm ≥ 0.5 mS is out of reach with a 40 µA tail in weak inversion at 85 C.
      - low
@@ -81,7 +82,7 @@ simulations, which added findings 18 to 20. Every fix below is in the design. Th
        0.3 V of overdrive must overpower a PMOS driven by the full avdd, and no corner pairs these.
      - high: conversion, start-up
      - The shifters are sized for that crossing.
-     - Project rows ``shifter_crossing`` (met) and ``startup_crossing`` (pending, the run stops) at
+     - Project rows ``shifter_crossing`` (met) and ``startup_crossing`` (met) at
        ss, -20 C, 3.6 V, 1.08 V.
    * - 11
      - During an analog reset the unbiased comparator can wake high inside its hysteresis when bias
@@ -156,5 +157,38 @@ simulations, which added findings 18 to 20. Every fix below is in the design. Th
      - medium at P = 20, high at P ≥ 40
      - The benches and the RTL default use P = 2. The model must compute this term from the
        ``.noise`` spectrum weighted by the segment sequence and choose P with it.
-     - Model noise row (pending).
-
+     - ``model``: P is chosen at the lowest total noise, pump flicker included (row 21).
+   * - 21
+     - The plan budgeted the count's quantisation at 0.75 µV a phase. Every boundary between two
+       phases rounds into both, and reference to signal boundaries weigh twice at full scale, so with
+       two-period segments a 100 ms measurement has about 200 such boundaries, quantisation alone is
+       4.45 µV and the total 5.49 µV at ff_hot. The model also kept P fixed while its own table showed
+       a lower total at longer segments.
+     - high: noise
+     - The model counts quantisation boundary by boundary and sweeps P over its legal range (1 to
+       16), taking the lowest total within 100 ms. It chooses P = 10 and K = 10. The pump's flicker
+       grows with P and is part of that total.
+     - ``model``: ``noise_uv`` and ``segment_periods``.
+   * - 22
+     - Each corner sized K from its own slowest-period estimate, scaling the capacitors but not avdd,
+       while the offset dump Coff·avdd is half of each half period. The three corners chose K = 26,
+       27 and 29, and at wcs capacitors with avdd 3.6 V K = 29 takes 108.5 ms.
+     - medium: measurement time, datasheet
+     - Every corner sizes K for one fixed 165 µs mean period and fails if its own estimate of the
+       slowest case (every MIM at wcs, avdd 3.6 V, Ich 5% low) is longer.
+     - ``model``: ``measurement_slowest_ms`` and the bench's own check; the datasheet build fails
+       when the corners disagree on P and K.
+   * - 23
+     - The period counter followed the segments on its own. A first osc rise within about 250 ns of
+       reset release fell inside the counter's reset synchroniser, so the counter ran one period
+       behind the selects until the next reset, and 25 mV read as 50 mV (P = 2, K = 1).
+     - low: conversion after a reset released close to an osc edge
+     - The counter takes each period's phase from sel_ref and sel_x, and each cycle's start from
+       the segment sequencer's cycle_start, synchronised into clk.
+     - ``sequencer``: nine cases with the first rise 20 to 300 ns after release.
+   * - 24
+     - P was taken by the segment sequencer at the first osc rise and by the counter two or three
+       clocks later, so a P written in between split the two.
+     - low: a register write right after release
+     - Both parts hold P and K in latches that close at reset release.
+     - ``sequencer``: three cases that change P or K right after the first rise.

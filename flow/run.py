@@ -53,7 +53,7 @@ def main():
     logs = os.path.join(folder, "logs", "ihp-sg13g2", "sequencer", "base")
     platform = os.path.join(flow_home, "platforms", "ihp-sg13g2")
 
-    # each corner in a session of its own
+    # each corner in its own openroad run
     reports = []
     for corner, liberty in LIBERTY.items():
         slacks = os.path.join(folder, f"slack_{corner}.txt")

@@ -1,5 +1,6 @@
 """Command bench of the model: block simulations at the corner, the model, and a short transistor run."""
 
+import dataclasses
 import json
 import math
 import os
@@ -7,20 +8,26 @@ import sys
 
 import numpy as np
 
-from . import noise, oscillator, spice, transistor
+from . import errors, noise, oscillator, spice, stretch, transistor
 from .netlist import couplings, subckt_lines
 from .period import half_period
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-# Periods a segment. With P = 2 the count's quantisation alone gives 4.5 uV at ff_hot and the
-# total misses 5 uV there (5.49 uV), while P = 4 halves the segment boundaries and the pump's
-# flicker grows only from 0.86 to 1.0 uV.
-PERIODS = 4
 MEASUREMENT = 0.1            # s
-PERIOD_CHOICES = (1, 2, 4, 10, 20, 40)
+SEGMENT_PERIODS = range(1, 17)   # legal P of the sequencer
+CYCLES_MAX = 255                 # legal K
+# P and K are sized for this mean period of a full-scale cycle at the slowest corner, so that every
+# corner picks them from the same table. The bench fails when its own estimate of that period is
+# longer (it gives 159 to 162 us at the three corners).
+SLOWEST_PERIOD = 165e-6
 MEASUREMENT_TIMES = (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0)
 CAP_FACTOR = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}   # the kit's cap_cmim corners
 SLOWEST_CURRENT_MARGIN = 1.05
+AVDD_MAX = 3.6
+RAMP_OVERSHOOT = 0.1         # V past each threshold in the ramp deck
+# The pump's current takes some 30 us to reach its full value after the reset (ss_cold), which costs
+# the first half of the ramp deck about 0.08 V. Its first half is made this much longer.
+RAMP_STARTUP = 10e-6
 PHASE_OF_NET = {"s_in": "signal", "s_ref": "reference"}
 
 
@@ -90,6 +97,36 @@ def comparator_thresholds(v_up_fast, v_down_fast, v_up_slow, v_down_slow, slope_
     return (up - down) / 2, delay_up, delay_down
 
 
+def ramp_schedule(i_sink, i_source, c_int, q_offset, v_up, v_down, vcm=1.2, release=40e-6,
+                  overshoot=RAMP_OVERSHOOT, startup=RAMP_STARTUP):
+    """Deck values of the ramp deck: a sink half from the reset, a source half and a sink half, each
+    running overshoot past the threshold that would end it, so that vint falls through v_down in
+    the second half and rises through v_up in the third, a whole half after the dump that began it.
+    The first half is startup longer."""
+    jump = q_offset / c_int
+    sink, source = i_sink / c_int, i_source / c_int
+    if min(jump, sink, source) <= 0 or v_up <= v_down:
+        raise spice.SimulationError("the ramp deck needs positive currents, dump and hysteresis")
+    first = release + startup + (v_up + overshoot - (vcm - jump)) / sink
+    second = first + (v_up + overshoot + jump - (v_down - overshoot)) / source
+    stop = second + (v_up + overshoot - (v_down - overshoot - jump)) / sink
+    edge = 20e-9
+    cmp = [(0.0, 0), (first, 0), (first + edge, 1), (second, 1), (second + edge, 0), (stop, 0)]
+    return {"RELEASE": f"{release:.9g}", "RELEASE_END": f"{release + edge:.9g}",
+            "CMP": " ".join(f"{t:.9g} {'{vdd}' if high else 0}" for t, high in cmp),
+            "AFTER_FIRST": f"{first:.9g}", "AFTER_SECOND": f"{second:.9g}", "TSTOP": f"{stop:.9g}",
+            "V_UP": f"{v_up:.6g}", "V_DOWN": f"{v_down:.6g}"}
+
+
+def virtual_ground_errors(error_bottom, error_top):
+    """(e_bottom, e_top) after checking their signs: the OTA needs vg above vcm on the falling ramp
+    and below it on the rising one, so anything else is a swapped edge or a broken loop."""
+    if not error_bottom > 0 > error_top:
+        raise spice.SimulationError(f"vg is {error_bottom * 1e3:.3f} mV off vcm on the falling ramp and "
+                                    f"{error_top * 1e3:.3f} mV on the rising one; expected above, then below")
+    return error_bottom, error_top
+
+
 def settling_tau(frequency, gain):
     """Time constant of vint's response to a dump, 1/(2*pi*f3dB) of its gain against an ideal integrator."""
     gain = np.asarray(gain) / gain[0]
@@ -112,8 +149,9 @@ def simulate(env, cpu):
         netlist_text = handle.read()
 
     caps, cpu["caps"] = spice.run("caps", dict(values, COUPLINGS=lines, COUPLING_RUNS=runs), folder,
-                                  ["cint", "cl_total", "coff", "cvg_network", "cs", "cs_high", "cplate_total",
-                                   "ron", "leak_vg", "leak_plate", "leak_plate_high", "cgate_n", "cgate_p"]
+                                  ["cint", "cl_total", "coff", "cvg_network", "cvg_sampler", "cs", "cs_high",
+                                   "cplate_total", "ron", "leak_vg", "leak_plate", "leak_plate_high", "cgate_n",
+                                   "cgate_p"]
                                   + [f"couple_{net}" for net in phases])
     pump, cpu["pump"] = spice.run("pump", values, folder,
                                   ["ich_sink", "ich_source", "dump_fall", "dump_rise", "osc_high"])
@@ -128,6 +166,12 @@ def simulate(env, cpu):
     h, delay_up, delay_down = comparator_thresholds(comparator["v_up_fast"], comparator["v_down_fast"],
                                                     comparator["v_up_slow"], comparator["v_down_slow"],
                                                     slope, slope / 2)
+
+    ramp_values = ramp_schedule(pump["ich_sink"], pump["ich_source"], caps["cint"],
+                                0.5 * (abs(pump["dump_fall"]) + abs(pump["dump_rise"])),
+                                comparator["v_up_fast"], comparator["v_down_fast"])
+    ramp, cpu["ramp"] = spice.run("ramp", dict(values, **ramp_values), folder, ["vg_error_bottom", "vg_error_top"])
+    error_bottom, error_top = virtual_ground_errors(ramp["vg_error_bottom"], ramp["vg_error_top"])
 
     loop, cpu["loop"] = spice.run("loop", dict(values, CINT=caps["cint"], OTA_SUM=ota_noise_sum(netlist_text)),
                                   folder, ["ota_current", "offset_vcm", "offset_inp"])
@@ -159,13 +203,15 @@ def simulate(env, cpu):
         c_gate_n=caps["cgate_n"], c_gate_p=caps["cgate_p"],
         cs_coefficient=(caps["cs_high"] - caps["cs"]) / caps["cs"] / 0.05,
         leak_plate=caps["leak_plate"], leak_plate_slope=(caps["leak_plate_high"] - caps["leak_plate"]) / 0.05,
-        leak_vg=caps["leak_vg"])
+        leak_vg=caps["leak_vg"],
+        c_vg=caps["cvg_network"] + caps["cvg_sampler"] + sum(caps[f"couple_{net}"] for net in phases),
+        vg_error_bottom=error_bottom, vg_error_top=error_top)
     spectra = oscillator.Spectra(
         pump_frequency=pump_spectra[0]["frequency"], pump_sink=pump_spectra[0]["density"],
         pump_source=pump_spectra[1]["density"], vint_frequency=spectrum["frequency"],
         vint_ota=0.5 * (ota_density[0] + ota_density[1]),
         comparator_frequency=comparator_spectrum["frequency"], comparator_input=comparator_spectrum["density"])
-    measured = {"caps": caps, "pump": pump, "comparator": comparator, "loop": loop,
+    measured = {"caps": caps, "pump": pump, "comparator": comparator, "ramp": ramp, "loop": loop,
                 "comparator_slope_v_per_s": slope, "h_v": h, "delay_up_s": delay_up, "delay_down_s": delay_down,
                 "tau_integrator_vcm_s": taus[0], "tau_integrator_inp_s": taus[1]}
     return parameters, spectra, measured, (t_offset, t_signal)
@@ -174,6 +220,38 @@ def simulate(env, cpu):
 def cycles_for(cycle_time, scale, limit):
     """Cycles that fit in limit seconds when a cycle lasts cycle_time*scale."""
     return max(1, int(math.floor(limit / (cycle_time * scale))))
+
+
+def slowest_parameters(parameters, cap_kind):
+    """The corner's parameters at the slowest conditions: every MIM at wcs, avdd at its top (the
+    offset dump grows with it) and a charge current 5% low."""
+    p = parameters
+    scale = CAP_FACTOR["wcs"] / CAP_FACTOR[cap_kind]
+    return dataclasses.replace(
+        p, c_s=p.c_s * scale, c_plate=p.c_plate * scale, c_int=p.c_int * scale, c_load=p.c_load * scale,
+        c_vg=p.c_vg * scale, q_offset=p.q_offset * scale * AVDD_MAX / p.avdd, avdd=AVDD_MAX,
+        i_sink=p.i_sink / SLOWEST_CURRENT_MARGIN, i_source=p.i_source / SLOWEST_CURRENT_MARGIN)
+
+
+def mean_period(parameters):
+    """Mean period of a cycle at full scale, where the signal phase is longest."""
+    _, cycle_time = oscillator.cycle_of(parameters, 1, parameters.v_ref)
+    return cycle_time / len(noise.SEQUENCE)
+
+
+def cycles_within(periods, limit=MEASUREMENT, period=SLOWEST_PERIOD):
+    """K for P: the most cycles of six segments of P periods that fit in limit, at most CYCLES_MAX."""
+    count = int(math.floor(limit / (len(noise.SEQUENCE) * periods * period) * (1 + 1e-12)))
+    if count < 1:
+        raise ValueError(f"not one cycle of P = {periods} fits in {limit * 1e3:g} ms")
+    return min(CYCLES_MAX, count)
+
+
+def choose_segment_periods(totals):
+    """P with the lowest total noise, from {P: total}; the smaller P takes a tie."""
+    if not totals:
+        raise ValueError("no noise figures to choose P from")
+    return min(totals, key=lambda periods: (totals[periods], periods))
 
 
 def evaluate(parameters, spectra, transistor_periods, cap_kind):
@@ -185,33 +263,43 @@ def evaluate(parameters, spectra, transistor_periods, cap_kind):
     model_signal = oscillator.period(p, "signal", p.v_ref)
     period_errors = [(model_offset - t_offset) / t_offset * 100, (model_signal - t_signal) / t_signal * 100]
 
-    # A cycle at the slowest corner: MIM at wcs and a charge current 5% low.
-    scale = CAP_FACTOR["wcs"] / CAP_FACTOR[cap_kind] * SLOWEST_CURRENT_MARGIN
-    _, cycle_time = oscillator.cycle_of(p, PERIODS, p.v_ref)
-    cycles = cycles_for(cycle_time, scale, MEASUREMENT)
-    terms, worst_input = oscillator.worst_noise(p, spectra, PERIODS, cycles)
+    slowest_period = mean_period(slowest_parameters(p, cap_kind))
+    if slowest_period > SLOWEST_PERIOD:
+        raise spice.SimulationError(f"the slowest corner's mean period, {slowest_period * 1e6:.2f} us, is longer "
+                                    f"than the {SLOWEST_PERIOD * 1e6:g} us that P and K are sized for")
 
+    # P from its noise within 100 ms, K from the period budget
     by_segment = {}
-    for periods in PERIOD_CHOICES:
-        _, time = oscillator.cycle_of(p, periods, p.v_ref)
-        count = cycles_for(time, scale, MEASUREMENT)
-        by_segment[periods] = {"cycles": count, "terms_uv": {name: value * 1e6 for name, value in
-                                                             oscillator.worst_noise(p, spectra, periods, count)[0].items()}}
+    for periods in SEGMENT_PERIODS:
+        count = cycles_within(periods)
+        found, worst_input = oscillator.worst_noise(p, spectra, periods, count)
+        by_segment[periods] = {"cycles": count, "terms": found, "worst_input": worst_input}
+    periods = choose_segment_periods({key: value["terms"]["total"] for key, value in by_segment.items()})
+    cycles, terms, worst_input = (by_segment[periods][key] for key in ("cycles", "terms", "worst_input"))
+    _, cycle_time = oscillator.cycle_of(p, periods, p.v_ref)
+
+    # what the stretch row would take, each option with K at its own slowest period
+    def option_cycles(option):
+        slower = mean_period(slowest_parameters(option, cap_kind)) / slowest_period
+        return cycles_within(periods, period=SLOWEST_PERIOD * slower)
+    stretch_options = stretch.options(p, spectra, periods, option_cycles)
+
     by_time = {}
     for duration in MEASUREMENT_TIMES:
         count = cycles_for(cycle_time, 1.0, duration)
         by_time[duration] = {name: value * 1e6 for name, value in
-                             oscillator.worst_noise(p, spectra, PERIODS, count)[0].items()}
+                             oscillator.worst_noise(p, spectra, periods, count)[0].items()}
     return {
         "readings": readings, "deviation_ppm": deviation,
         "nonlinearity_ppm": oscillator.worst(deviation),
         "gain_offset_error_pct": oscillator.worst([(r - v) / p.v_ref * 100 for r, v in zip(readings, oscillator.INPUTS)]),
         "model_offset_period": model_offset, "model_signal_period": model_signal,
         "period_errors_pct": period_errors, "period_error_pct": oscillator.worst(period_errors),
-        "cycles": cycles, "cycle_time": cycle_time, "slowest_scale": scale,
-        "measurement_time": cycles * cycle_time, "measurement_time_slowest": cycles * cycle_time * scale,
+        "periods": periods, "cycles": cycles, "cycle_time": cycle_time, "slowest_period": slowest_period,
+        "measurement_time": cycles * cycle_time,
+        "measurement_time_slowest": cycles * periods * len(noise.SEQUENCE) * slowest_period,
         "terms": terms, "worst_input": worst_input,
-        "by_segment": by_segment, "by_time": by_time,
+        "by_segment": by_segment, "by_time": by_time, "stretch": stretch_options,
         "model_periods": [oscillator.period(p, "signal", v) for v in oscillator.INPUTS],
     }
 
@@ -230,10 +318,11 @@ def report(env, parameters, measured, transistor_periods, result, cpu):
         ("transistor_offset_us", transistor_periods[0] * 1e6),
         ("transistor_signal_us", transistor_periods[1] * 1e6),
         ("gain_offset_error_pct", result["gain_offset_error_pct"]),
-        ("segment_periods", PERIODS),
+        ("segment_periods", result["periods"]),
         ("cycles", result["cycles"]),
         ("measurement_ms", result["measurement_time"] * 1e3),
         ("measurement_slowest_ms", result["measurement_time_slowest"] * 1e3),
+        ("slowest_period_us", result["slowest_period"] * 1e6),
         ("worst_input_mv", result["worst_input"] * 1e3),
     ] + [(f"noise_{name}_uv", value * 1e6) for name, value in terms.items() if name != "total"] + [
         ("cs_pf", parameters.c_s * 1e12), ("cint_pf", parameters.c_int * 1e12),
@@ -242,6 +331,10 @@ def report(env, parameters, measured, transistor_periods, result, cpu):
         ("ich_sink_na", parameters.i_sink * 1e9), ("ich_source_na", parameters.i_source * 1e9),
         ("h_mv", parameters.h * 1e3), ("delay_us", parameters.delay * 1e6), ("ron_kohm", parameters.r_on / 1e3),
         ("tau_integrator_ns", parameters.tau_integrator * 1e9),
+        ("cvg_pf", parameters.c_vg * 1e12),
+        ("vg_error_bottom_mv", parameters.vg_error_bottom * 1e3), ("vg_error_top_mv", parameters.vg_error_top * 1e3),
+        ("q_virtual_ground_fc", errors.virtual_ground_charge(parameters.c_vg, parameters.vg_error_bottom,
+                                                             parameters.vg_error_top) * 1e15),
     ] + [(f"cpu_{name}_s", value) for name, value in cpu.items()]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
@@ -251,13 +344,18 @@ def report(env, parameters, measured, transistor_periods, result, cpu):
         "corner": env["SIGNOFF_CORNER"],
         "parameters": {key: value for key, value in vars(parameters).items()},
         "measured": measured,
-        "segment_periods": PERIODS, "cycles": result["cycles"],
+        "segment_periods": result["periods"], "cycles": result["cycles"],
+        "slowest_period_s": result["slowest_period"], "slowest_period_budget_s": SLOWEST_PERIOD,
         "measurement_s": result["measurement_time"], "measurement_slowest_s": result["measurement_time_slowest"],
         "noise_uv": {name: value * 1e6 for name, value in terms.items()},
         "noise_worst_input_v": result["worst_input"],
         "noise_per_phase_uv": {name: value * 1e6 / math.sqrt(2) for name, value in terms.items()},
         "noise_by_measurement_time_uv": {f"{key:g}": value for key, value in result["by_time"].items()},
-        "noise_by_segment_periods": {str(key): value for key, value in result["by_segment"].items()},
+        "noise_by_segment_periods": {
+            str(key): {"cycles": value["cycles"], "worst_input_v": value["worst_input"],
+                       "terms_uv": {name: figure * 1e6 for name, figure in value["terms"].items()}}
+            for key, value in result["by_segment"].items()},
+        "stretch_options": result["stretch"],
         "inputs_v": list(oscillator.INPUTS),
         "readings_v": result["readings"], "deviation_ppm": result["deviation_ppm"],
         "nonlinearity_ppm": result["nonlinearity_ppm"],

@@ -64,3 +64,16 @@ def leakage_vg_halves(q_half, i_sink, i_source, i_leak):
     """High and low half periods with a leakage I_leak into vg, which adds to one current and
     takes from the other: Q/(Isink - I_leak) + Q/(Isource + I_leak). To first order it cancels."""
     return q_half / (i_sink - i_leak), q_half / (i_source + i_leak)
+
+
+def virtual_ground_charge(c_vg, error_bottom, error_top):
+    """Charge that each half needs because vg is off vcm when vint crosses a threshold.
+
+    While vint ramps, the OTA holds vg off vcm by the input that its output current needs: below vcm
+    on the rising ramp (e_top at the upper threshold) and above it on the falling one (e_bottom at
+    the lower threshold). A half runs from one crossing to the other, so vg moves by
+    e_bottom - e_top in it, and every capacitance on vg (Cint, Coff, Cs and the wiring) takes
+    Q = C_vg*(e_bottom - e_top) from the pump on top of the charge that moves vint. It is the same in
+    every phase, so the three-signal ratio cancels it.
+    """
+    return c_vg * (error_bottom - error_top)

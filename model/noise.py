@@ -63,6 +63,29 @@ def _interpolate(frequency, density, grid):
     return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300))))
 
 
+def phasors(grid, times):
+    """exp(-j*2*pi*f*t) for every t (rows) and every f of a uniform grid (columns).
+
+    The columns come from a running product along the grid, which costs a multiply where exp costs
+    a sine and a cosine; over 10^4 columns the rounding stays near 1e-12."""
+    times = np.asarray(times, float)
+    table = np.empty((times.size, grid.size), complex)
+    if grid.size == 0:
+        return table
+    table[:, 0] = np.exp(-2j * np.pi * grid[0] * times)
+    if grid.size > 1:
+        table[:, 1:] = np.exp(-2j * np.pi * (grid[1] - grid[0]) * times)[:, None]
+        np.cumprod(table, axis=1, out=table)
+    return table
+
+
+def weighted_sum(table, weights):
+    """Sum of the rows of table times their weights. A matrix product would hand this to BLAS, whose
+    threads break the one-thread rule of the benches."""
+    table *= np.asarray(weights, float)[:, None]
+    return table.sum(axis=0)
+
+
 def _array_factor(grid, cycle_time, cycles):
     """|sum over K cycles of exp(-j*2*pi*f*k*Tc)|^2, the Fejer kernel."""
     x = np.pi * grid * cycle_time
@@ -89,16 +112,18 @@ def sequence_variance(frequency, density, items, cycle_time, cycles, kind, f_spl
     f_split = min(f_split, frequency[-1])
     step = 1.0 / (4.0 * cycles * cycle_time)
     grid = np.arange(frequency[0], f_split, step)
-    g = np.zeros(grid.size, complex)
     omega = 2j * np.pi * grid
     if kind == "impulse":
-        for time, weight in items:
-            g += weight * np.exp(-omega * time)
-        high_weight = sum(weight ** 2 for _, weight in items)
+        times = [time for time, _ in items]
+        weights = np.array([weight for _, weight in items])
+        g = weighted_sum(phasors(grid, times), weights)
+        high_weight = float(np.sum(weights ** 2))
     elif kind == "rectangle":
-        for start, end, weight in items:
-            g += weight * (np.exp(-omega * start) - np.exp(-omega * end)) / omega
-        high_weight = sum(weight ** 2 for _, _, weight in items) / (2 * np.pi ** 2)
+        starts = [start for start, _, _ in items]
+        ends = [end for _, end, _ in items]
+        weights = np.array([weight for _, _, weight in items])
+        g = (weighted_sum(phasors(grid, starts), weights) - weighted_sum(phasors(grid, ends), weights)) / omega
+        high_weight = float(np.sum(weights ** 2)) / (2 * np.pi ** 2)
     else:
         raise ValueError(f"unknown kind {kind}")
     low = np.trapezoid(_interpolate(frequency, density, grid) * np.abs(g) ** 2

@@ -36,6 +36,9 @@ class Parameters:
     leak_plate: float = 0.0      # A into the plate at vcm
     leak_plate_slope: float = 0.0  # A/V
     leak_vg: float = 0.0
+    c_vg: float = 0.0           # everything on vg, Cint, Coff and Cs included
+    vg_error_bottom: float = 0.0  # vg - vcm as vint falls through the lower threshold
+    vg_error_top: float = 0.0   # and as it rises through the upper one
     r_source: float = 100e3
     r_reference: float = 1e3
     r_vcm: float = 1e3
@@ -59,6 +62,7 @@ def half_charges(parameters, phase, v, t_guess):
     tau_in = errors.sampler_time_constant(source_resistance(p, phase), p.r_on, p.c_s, p.c_plate - p.c_s)
     tau_cm = errors.sampler_time_constant(p.r_vcm, p.r_on, p.c_s, p.c_plate - p.c_s)
     q_couple = errors.coupling_charge(p.couplings.get(phase, 0.0), p.avdd)
+    q_vg = errors.virtual_ground_charge(p.c_vg, p.vg_error_bottom, p.vg_error_top)
 
     result = []
     for tau_s in (tau_in, tau_cm):
@@ -70,7 +74,7 @@ def half_charges(parameters, phase, v, t_guess):
         q_plate = p.c_s * plate + errors.voltage_coefficient_charge(p.c_s, p.cs_coefficient, step)
         delta_v = (p.q_offset + q_plate) / p.c_int
         q_lost = p.c_int * errors.integrator_settling(delta_v, t_guess, p.tau_integrator, p.slew_rate)
-        result.append(p.q_offset + q_plate + q_couple - q_lost)
+        result.append(p.q_offset + q_plate + q_couple + q_vg - q_lost)
     return result
 
 
@@ -79,7 +83,8 @@ def halves(parameters, phase, v):
     p = parameters
     step = 0.0 if phase == "offset" else v
     q_couple = errors.coupling_charge(p.couplings.get(phase, 0.0), p.avdd)
-    t_guess = half_period(p.q_offset, p.c_s, step, p.c_int, p.h, p.i_charge, p.delay, q_couple)
+    q_vg = errors.virtual_ground_charge(p.c_vg, p.vg_error_bottom, p.vg_error_top)
+    t_guess = half_period(p.q_offset, p.c_s, step, p.c_int, p.h, p.i_charge, p.delay, q_couple + q_vg)
     q_high, q_low = half_charges(p, phase, v, t_guess)
     extra = p.c_int * 2 * p.h
     t_high, _ = errors.leakage_vg_halves(q_high + extra, p.i_sink, p.i_source, p.leak_vg)

@@ -86,3 +86,20 @@ def test_segment_choice_must_agree():
     differ = {"tt": {"segment_periods": 4, "cycles": 26}, "ff_hot": {"segment_periods": 4, "cycles": 27}}
     with pytest.raises(datasheet.DatasheetError, match="different P and K"):
         datasheet.segment_choice(differ)
+
+
+def test_columns_missing_file_or_column_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no such file"):
+        datasheet.read_columns(str(tmp_path / "absent.txt"), ["frequency"])
+    table = tmp_path / "loop.txt"
+    table.write_text(" frequency loop_db\n 1e3 40.0\n 2e3 34.0\n")
+    assert list(datasheet.read_columns(str(table), ["frequency", "loop_db"])["loop_db"]) == [40.0, 34.0]
+    with pytest.raises(datasheet.DatasheetError, match="no column loop_deg"):
+        datasheet.read_columns(str(table), ["frequency", "loop_deg"])
+
+
+def test_largest_term_in_either_order():
+    terms = {"kt_c": 2.3, "ota": 1.3, "comparator": 1.4, "pump_white": 1.4, "pump_flicker": 1.6, "quantisation": 2.0}
+    assert datasheet.largest_term({"noise_uv": terms}).startswith("kT/C")
+    terms.update(kt_c=2.0, quantisation=2.3)
+    assert datasheet.largest_term({"noise_uv": terms}).startswith("10 MHz count")

@@ -54,6 +54,13 @@ let cvg_network = -imag(i(vvg_int))/omega
 echo "result cvg_network = $&cvg_network"
 alter vvg_int acmag = 0
 
+* everything the sampler puts on vg, Cs included
+alter vvg_s acmag = 1
+ac lin 1 10k 10k
+let cvg_sampler = -imag(i(vvg_s))/omega
+echo "result cvg_sampler = $&cvg_sampler"
+alter vvg_s acmag = 0
+
 * Cs and the plate's own capacitance, at two plate voltages for the voltage coefficient
 alter vinp acmag = 1
 ac lin 1 10k 10k

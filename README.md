@@ -87,56 +87,34 @@ other two come from the clean-clone `.ci/run`.
 ## Results
 
 Unless a row says otherwise, the figures come from the sign-off that `.ci/run` made on a clean clone of
-commit 20efdbe with an empty HOME. The OTA and comparator in the readout's benches are their Magic
-extraction with the parallel fingers merged (`make extracted`), and every other block is schematic.
-signoff marks those readout rows "on the schematic", because the benches hold schematic blocks too. The
-model, the sequencer's counting, its testbench, the flow and the datasheet are not built yet, so their
-rows have no figure and stand in `signoff/pending`.
+commit COMMIT with an empty HOME, and `doc/datasheet.md`, which `make datasheet` wrote from that run,
+holds them by corner with their curves. The OTA and comparator in the readout's benches are their
+Magic extraction with the parallel fingers merged (`make extracted`), and every other block is
+schematic. signoff marks those readout rows "on the schematic", because the benches hold schematic
+blocks too. The model's rows come from the model with parameters from block simulations at each
+corner, the sequencer's from Icarus, and the flow's from the routed sequencer.
 
-| Row | Limit | Figure | Corner |
-|---|---|---|---|
-| conversion_typical | ≤ 1.5% of full scale | 0.030% | tt |
-| conversion | ≤ 1.5% | 0.030% (tt), 0.022% (ss_cold), 0.029% (ff_hot) | every corner |
-| conversion_mismatch | ≤ 1.5% | 0.028% to 0.043% | tt, 5 samples |
-| supply_current | ≤ 300 µA | 88.3 µA | tt |
-| phase_margin | ≥ 55° | 89.87° to 90.09°, table above | every corner |
-| startup | ≤ 3 periods | 2.35 to 2.38 | every corner, three power-up cases |
-| startup_crossing (own) | ≤ 3 periods | 2.41 | ss, -20 C, 3.6 V, dvdd 1.08 V |
-| latchup_tie_distance, wide_metal_spacing | 0 | 0 and 0 | drawn core |
-| nonlinearity, noise, noise_stretch, model_agreement | 150 ppm, 5 µV, 2 µV, 2% | not built | model |
-| sequencer_bench, sequencer_reset, flow_routing, flow_setup, flow_hold | | not built | |
-| shifter_crossing (own) | 0 failures | 0, including the dvdd-loss cases | ss, -20 C, 3.6 V, dvdd 1.08 V |
-| ota_gm (own) | ≥ 0.38 mS | 0.402 mS | ff_hot |
-| bias_loop_margin (own) | ≥ 60° | 67.5° (tt), 70.1° (ss_cold), 64.2° (ff_hot) | every corner |
-| pump_gate_capture (own) | ≤ 1 mV | 0.23 (tt), 0.15 (ss_cold), 0.32 (ff_hot) | every corner |
-| charge_current_kappa (own) | ≤ 0.3 | 0.227 (tt), 0.207 (ss_cold), 0.247 (ff_hot) | every corner, from `.noise` |
-| comparator_hysteresis (own) | ≥ 30 mV | 52.8 (tt), 49.8 (ss_cold), 56.0 (ff_hot); extracted alone 52.7, 49.8, 56.0 | every corner |
-| sampler_settling (own) | ≥ 12 τs | 20.6 (tt), 19.0 (ss_cold), 21.1 (ff_hot) | every corner |
-| sampler_on_resistance (own) | ≤ 2 kΩ | 0.61 (tt), 0.69 (ss_cold), 0.59 (ff_hot) | every corner |
-| break_before_make (own) | ≥ 10 ns | 34.3 (tt), 38.1 (ss_cold), 32.0 (ff_hot) | every corner |
+RESULTS_TABLE
 
-At tt the convert bench reads -2.015, 24.991 and 49.997 mV for inputs of -2, 25 and 50 mV. The offset
-period is about 107 µs and the full-scale period about 147 µs, so the 50 mV step adds 40.2 µs. No
-select changed while osc was high. The first of the three results comes right after a power-up with
-iref 200 µs late.
+At tt the convert bench reads CONVERT_READS mV for inputs of -2, 25 and 50 mV. The offset period is
+about 107 µs and the full-scale period about 147 µs. No select changed while osc was high. The first
+of the three results comes right after a power-up with iref 200 µs late. The convert bench runs
+segments of two periods to keep its transient short, while the model chooses P = 10 and K = 10 for a
+100 ms measurement.
 
 The crossings that no corner holds (ss at 85 C, ff at 3.0 V and 85 C, ss transistors with bcs passives
-and the reverse, and avdd 3.6 V with dvdd 1.08 V) were run once with `make crossings`, and every row of
-each block's shortest bench was met there. `doc/crossings.md` holds the tables.
+and the reverse, and avdd 3.6 V with dvdd 1.08 V) were run once with `make crossings` before the
+sequencer was split, and every row of each block's shortest bench was met there. `doc/crossings.md`
+holds the tables.
 
-| Bench | CPU | Note |
-|---|---|---|
-| whole `.ci/run` | 12.5 minutes on 8 cores, 79 minutes of CPU | clean clone of commit 20efdbe, empty HOME |
-| convert | 402 s at tt, alone (`rusage time`, 325,000 iterations) | against a budget of 360 s, not met. About 5 ms of simulated time, to the 37th osc rise |
-| startup | about 3.5 minutes at each corner | three power-up cases |
-| loop, ota_loop, bias_loops | a few seconds each | |
-| comparator, charge_pump, bias, sampler, shifters | under a minute each | |
+BENCH_TABLE
 
 ## Running
 
 The sign-off needs `signoff`, which judges every figure against the locked limits of the
 specification, with ngspice 45 (d_cosim with Icarus), Icarus Verilog, Magic, Netgen, KLayout with
-its Python module, and the IHP SG13G2 kit under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of
+its Python module, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python with
+NumPy and Matplotlib, and the IHP SG13G2 kit under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of
 `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in
 `signoff/pending`.
 
@@ -146,11 +124,16 @@ periods in three lines:
     make convert
 
 The tests (unit tests of our own measurements and scripts, then `signoff run` whole on every
-configuration in `signoff/`):
+configuration in `signoff/`, then the datasheet from that run):
 
     make test
 
+`make datasheet` alone writes `doc/datasheet.md` and its curves again from the runs that the last
+`make signoff` left in `build/signoff`, and fails if any of them is missing.
+
 Other benches run one at a time with `make BENCH CORNER=tt` (startup, loop, comparator, charge_pump,
-bias, bias_loops, sampler, shifters, rules). `make layout` builds the GDS of the drawn core,
+bias, bias_loops, sampler, shifters, rules), and so do `make model CORNER=tt` (the block
+simulations, the model and its transistor check), `make sequencer` (the Icarus testbench and reset
+test) and `make flow` (the OpenROAD flow and its timing). `make layout` builds the GDS of the drawn core,
 `make extracted` its merged extraction, `make pictures` the layout pictures, and `make crossings` the
 crossing runs and `doc/crossings.md`, in about 12 minutes on five cores.

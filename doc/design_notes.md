@@ -28,6 +28,21 @@ check and compared outputs on every clock. Messages are now built only on a fail
 judged when they change and at the expected valid edge, which brings it to about 13 s. Icarus 13 has
 no queues of unpacked structs, so the testbench keeps parallel queues.
 
+**The counter kept its own copy of the segments.** The period counter first counted segments itself
+from the synchronised osc rises. A first rise that came while the counter was still inside its reset
+synchroniser, about 120 ns after release, was seen by the segment sequencer but not by the counter,
+and the two stayed a period apart until the next reset. With P = 2 and K = 1 a 25 mV input then read
+50 mV (Icarus probe). The counter now takes each period's phase from sel_ref and sel_x and each
+cycle's start from a cycle_start output of the segment sequencer, all synchronised into clk. They
+change only on falling osc edges, tens of microseconds before the next rise. A rise that the counter
+misses now only delays its first valid by one cycle. The testbench has nine cases with the first rise
+20 to 300 ns after release.
+
+**P and K were taken at two moments.** The segment sequencer took P at the first osc rise, the counter
+two or three clocks later, so a P written right after that rise split the two. Both now hold P and K
+in latches that follow the inputs while reset_n is low and close at its release. The flow reports
+these 13 latch pins as unclocked, which is expected, because reset_n is no clock.
+
 ## Integrator and loop bench
 
 **Loop gain came out conjugated.** The current-injection ratio of the double-injection method had its
@@ -161,3 +176,49 @@ millimetre of gate. Two long diode-connected PMOS now sit above the dvdd-gated P
 charge drives an NMOS that pulls b low. While dvdd is up the stack sits below threshold (3 nA at ff,
 85 C). When dvdd is lost, every output is low within 0.25 µs after a fast drop and within 9.6 µs after a
 10 µs ramp (shifters bench, every corner).
+
+## Model
+
+**The model's period was 5.6% short.** The model's pump and comparator decks fed iref through 100 MΩ
+to avdd, while the whole-circuit runs have it to ground, and Ich differed by about 3%. Both decks now
+feed iref as the transistor run does, which left the model 2.5 to 2.9% short at the three corners.
+Two more attempts did not close that gap: measuring the comparator's thresholds on a ramp at the
+integrator's own rate instead of 10 mV/µs, and measuring the charge that each osc_hv edge dumps into vg
+with the pump's steering switches instead of taking the drawn Coff.
+
+**The missing 1.4 µs a half was the virtual ground's own swing.** A probe of the transistor run first
+read vint 12.4 mV inside the comparator's thresholds, which pointed at the comparator. That reading was
+taken halfway through the osc_hv edge, when vint already jumps with the dump. Read at the comparator's
+output edge, vint is within 0.3 mV of the comparator deck's thresholds, but vg sits about +1.3 mV from
+vcm at one crossing and −1.2 mV at the other, because the OTA needs that input to slew the 64 pF load.
+Every capacitance on vg (about 27 pF) takes C_vg·2.5 mV, about 65 fC, from the pump each half. A new
+deck (model/decks/ramp.sp) runs the real pump, integrator and sampler and reads vg at each crossing,
+and the model adds Q = C_vg·(e_bottom − e_top) to every half. The ratio cancels it. The model now
+agrees with the transistors to 0.10 to 0.15% (model bench, three corners).
+
+**Noise of 5.49 µV at ff_hot with two-period segments.** The plan budgeted the count's quantisation at
+0.75 µV a phase, which holds for long segments only. Every boundary between two phases rounds into
+both, reference to signal boundaries weigh twice at full scale, and a 100 ms measurement of
+two-period segments has some 200 boundaries, so quantisation alone was 4.45 µV at ff_hot. Longer
+segments chop the pump's flicker less, so the model now sweeps P over its legal range and takes the
+lowest total. It chooses P = 10 and K = 10 (4.23 µV at ff_hot).
+
+**K differed between corners.** Each corner first sized K from its own estimate of the slowest
+period, and the estimates spread 1.5%, enough to move K by one. Every corner now sizes K for a fixed
+165 µs mean period at full scale, and fails if its own estimate of the slowest case (every MIM at wcs,
+avdd 3.6 V, Ich 5% low) is longer. It gives 159 to 162 µs.
+
+**The ramp deck had no operating point at ss_cold.** Gmin and source stepping failed with the
+supplies at their full value from time zero. The supplies, iref and vcm now rise from zero, as in the
+transistor run. The switch driver's bias_ok input is tied high in that deck, because bias_ok rises only
+after about 160 µs at ss_cold and held the integrator in reset through the first ramp.
+
+**A NumPy matrix product started BLAS threads.** The sweep over P used a matrix product, which pulled
+in OpenBLAS threads against the one-thread rule and took 24 s. The phasor table is now built by a
+running product along the frequency grid, with the same totals to 1e-13 in 6.6 s.
+
+**ngspice traps in the model's decks.** A `let` made in one analysis's plot is gone after the next
+analysis, so each deck prints its result right after computing it. A `save` list stops `.noise` with
+"no data saved", so the decks add `save all` first. The loop deck's slew transient stopped at node
+iref at ss_cold, so the slew rate is estimated as half the OTA's supply current over the vint load;
+the settling term it feeds is negligible by many orders of magnitude either way.
