@@ -254,7 +254,7 @@ def parameter_table(models):
             ("Offset charge Coff·avdd", "pC", lambda p: p["q_offset"] * 1e12),
             ("Load on vint", "pF", lambda p: p["c_load"] * 1e12),
             ("Ich, sink", "nA", lambda p: p["i_sink"] * 1e9), ("Ich, source", "nA", lambda p: p["i_source"] * 1e9),
-            ("Hysteresis h", "mV", lambda p: p["h"] * 1e3), ("Delay per half", "µs", lambda p: p["delay"] * 1e6),
+            ("Hysteresis h at zero ramp rate", "mV", lambda p: p["h"] * 1e3), ("Delay per half", "µs", lambda p: p["delay"] * 1e6),
             ("Sampler switch Ron", "kΩ", lambda p: p["r_on"] * 1e-3),
             ("Integrator time constant", "µs", lambda p: p["tau_integrator"] * 1e6)]
     lines = ["| Parameter | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
@@ -405,7 +405,7 @@ def describe_run(build):
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(os.path.join(build, "readout", "report.json")),
                                             datetime.timezone.utc)
     try:
-        commit = subprocess.run(["git", "-C", ROOT, "describe", "--always", "--dirty"], check=True,
+        commit = subprocess.run(["git", "-C", build, "describe", "--always", "--dirty"], check=True,
                                 capture_output=True, text=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit = "outside git"
@@ -456,6 +456,9 @@ def build_datasheet(build, out):
         "noisiest": noisiest,
         "noise_worst": f"{models[noisiest]['noise_uv']['total']:.2f}",
         "stretch_text": stretch_text(models[noisiest], noisiest),
+        "pending_text": pending_text(statuses),
+        "cycles_k": str(repeats),
+        "margin_text": margin_text(values["readout"]),
         "largest_term": largest_term(models[noisiest]),
         "flow_text": flow_text(build),
         "logic_pins": "",
@@ -511,6 +514,22 @@ def flow_text(build):
             f"(flow bench).")
 
 
+def pending_text(statuses):
+    pending = sorted(name for (_, name), status in statuses.items() if status == "pending")
+    if not pending:
+        return "No row is pending."
+    return f"The rows {', '.join(pending)} are pending, each listed in `signoff/pending` with its reason."
+
+
+def margin_text(values):
+    rows = values.get("phase_margin", [])
+    if not rows:
+        raise DatasheetError("the phase_margin row has no value")
+    margins = [value for _, value, _ in rows]
+    return (f"The phase margin, the lower of the two plate positions, is {min(margins):.1f} to "
+            f"{max(margins):.1f}° over the three corners (loop bench).")
+
+
 def largest_term(model):
     terms = model["noise_uv"]
     key, name = max(NOISE_TERMS, key=lambda term: terms[term[0]])
@@ -521,7 +540,7 @@ def segment_text(models, periods, repeats):
     slowest = max(model["measurement_slowest_s"] for model in models.values())
     return (f"The model chooses P = {periods} and K = {repeats}, so a measurement of {6 * periods * repeats} "
             f"periods ({2 * periods * repeats} a phase) takes {slowest * 1e3:.1f} ms at the slowest corner "
-            f"(worst-case capacitors, 5% less charge current).")
+            f"(every MIM at wcs, avdd 3.6 V and a charge current 5% low).")
 
 
 def startup_text(specs, values):

@@ -103,3 +103,10 @@ def test_largest_term_in_either_order():
     assert datasheet.largest_term({"noise_uv": terms}).startswith("kT/C")
     terms.update(kt_c=2.0, quantisation=2.3)
     assert datasheet.largest_term({"noise_uv": terms}).startswith("10 MHz count")
+
+
+def test_pending_text_names_the_pending_rows():
+    assert datasheet.pending_text({("readout", "noise"): "met"}) == "No row is pending."
+    text = datasheet.pending_text({("readout", "noise"): "pending", ("readout", "flow_hold"): "pending",
+                                   ("core", "phase_margin"): "met"})
+    assert "flow_hold, noise" in text

@@ -8,6 +8,9 @@ plate moves between vcm and the selected input. A comparator with ±50 mV hyster
 A SystemVerilog sequencer steps the sampler through offset, reference and signal segments, so that
 the three-signal ratio Vx = Vref·(Tx − Toff)/(Tref − Toff) cancels gain and offset.
 
+The datasheet, with every row by corner and the main curves, is `doc/datasheet.md`. `make datasheet`
+writes it from the last sign-off run.
+
 ## Block diagram
 
     inp ──100k (thermopile)      ┌──── Cint ──┬─ reset TG ─┐
@@ -87,16 +90,46 @@ other two come from the clean-clone `.ci/run`.
 ## Results
 
 Unless a row says otherwise, the figures come from the sign-off that `.ci/run` made on a clean clone of
-commit COMMIT with an empty HOME, and `doc/datasheet.md`, which `make datasheet` wrote from that run,
+commit f817ab4 with an empty HOME, which ended in SIGNOFF PASS for both configurations, and `doc/datasheet.md`, which `make datasheet` wrote from that run,
 holds them by corner with their curves. The OTA and comparator in the readout's benches are their
 Magic extraction with the parallel fingers merged (`make extracted`), and every other block is
 schematic. signoff marks those readout rows "on the schematic", because the benches hold schematic
 blocks too. The model's rows come from the model with parameters from block simulations at each
 corner, the sequencer's from Icarus, and the flow's from the routed sequencer.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| conversion_typical | ≤ 1.5% of full scale | 0.030% | tt |
+| conversion | ≤ 1.5% | 0.030% (tt), 0.022% (ss_cold), 0.029% (ff_hot) | every corner |
+| conversion_mismatch | ≤ 1.5% | 0.028% to 0.044% | tt, 5 samples |
+| nonlinearity | ≤ 150 ppm | below 0.00001 ppm (model) | every corner |
+| noise | ≤ 5 µVrms | 3.73 (tt), 3.31 (ss_cold), 4.23 (ff_hot), model estimate at P = 10, K = 10 | every corner |
+| noise_stretch | ≤ 2 µVrms, printed only | not met, 4.23 at ff_hot | every corner |
+| model_agreement | ≤ 2% | 0.149% (tt), 0.144% (ss_cold), 0.104% (ff_hot) | every corner |
+| supply_current | ≤ 300 µA | 88.3 µA | tt |
+| phase_margin | ≥ 55° | 89.87° to 90.09°, table above | every corner |
+| startup | ≤ 3 periods | 2.35 to 2.38 | every corner, three power-up cases |
+| sequencer_bench | 0 failures | 0 of 5272 checks | Icarus |
+| sequencer_reset | 0 unknown outputs | 0 | Icarus |
+| flow_routing | 0 violations | 0 | routed sequencer |
+| flow_setup, flow_hold | ≥ 0 ns | 59.62 ns and 0.188 ns | slow and fast, 5% derate |
+| latchup_tie_distance, wide_metal_spacing | 0 | 0 and 0 | drawn core |
+| startup_crossing (own) | ≤ 3 periods | 2.41 | ss, -20 C, 3.6 V, dvdd 1.08 V |
+| shifter_crossing (own) | 0 failures | 0, including the dvdd-loss cases | ss, -20 C, 3.6 V, dvdd 1.08 V |
+| ota_gm (own) | ≥ 0.38 mS | 0.402 mS | ff_hot |
+| bias_loop_margin (own) | ≥ 60° | 67.5° (tt), 70.1° (ss_cold), 64.2° (ff_hot) | every corner |
+| pump_gate_capture (own) | ≤ 1 mV | 0.23 (tt), 0.15 (ss_cold), 0.32 (ff_hot) | every corner |
+| charge_current_kappa (own) | ≤ 0.3 | 0.227 (tt), 0.207 (ss_cold), 0.247 (ff_hot) | every corner, from `.noise` |
+| comparator_hysteresis (own) | ≥ 30 mV | 52.8 (tt), 49.8 (ss_cold), 56.0 (ff_hot); extracted alone 52.7, 49.8, 56.0 | every corner |
+| sampler_settling (own) | ≥ 12 τs | 20.6 (tt), 19.0 (ss_cold), 21.1 (ff_hot) | every corner |
+| sampler_on_resistance (own) | ≤ 2 kΩ | 0.61 (tt), 0.69 (ss_cold), 0.59 (ff_hot) | every corner |
+| break_before_make (own) | ≥ 10 ns | 34.3 (tt), 38.1 (ss_cold), 32.0 (ff_hot) | every corner |
 
-At tt the convert bench reads CONVERT_READS mV for inputs of -2, 25 and 50 mV. The offset period is
+The four planted faults are caught in the sign-off: crossed cross-coupled gates in the comparator's layout (LVS),
+swapped pull-ups in level_up (shifter_crossing), the fourth Cs unit tied to vcm (noise, 5.38 µV at
+ff_hot in a scratch run of the model bench) and the period counter detecting falling osc edges (sequencer_bench).
+
+At tt the convert bench reads -2.015, 24.991 and 49.998 mV for inputs of -2, 25 and 50 mV. The offset period is
 about 107 µs and the full-scale period about 147 µs. No select changed while osc was high. The first
 of the three results comes right after a power-up with iref 200 µs late. The convert bench runs
 segments of two periods to keep its transient short, while the model chooses P = 10 and K = 10 for a
@@ -107,7 +140,16 @@ and the reverse, and avdd 3.6 V with dvdd 1.08 V) were run once with `make cross
 sequencer was split, and every row of each block's shortest bench was met there. `doc/crossings.md`
 holds the tables.
 
-BENCH_TABLE
+| Bench | CPU | Note |
+|---|---|---|
+| whole `.ci/run` | 25.9 minutes on 8 cores, 141 minutes of CPU | clean clone of commit f817ab4, empty HOME |
+| convert | 402 s at tt, alone (`rusage time`, 325,000 iterations); 635 s inside the loaded sign-off | against a budget of 360 s, not met. About 5 ms of simulated time, to the 37th osc rise |
+| model | 190 to 247 s a corner in the sign-off (ngspice), plus about 7 s of Python | the transistor run is 130 to 170 s of it |
+| startup | about 3.5 minutes at each corner | three power-up cases |
+| sequencer | about 26 s, alone | Icarus, 5272 checks and the reset test |
+| flow | about 4.4 minutes, alone | OpenROAD flow on 2 cores and the timing at two corners |
+| loop, ota_loop, bias_loops | a few seconds each | |
+| comparator, charge_pump, bias, sampler, shifters | under a minute each | |
 
 ## Running
 
