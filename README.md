@@ -90,7 +90,7 @@ other two come from the clean-clone `.ci/run`.
 ## Results
 
 Unless a row says otherwise, the figures come from the sign-off that `.ci/run` made on a clean clone of
-commit f817ab4 with an empty HOME, which ended in SIGNOFF PASS for both configurations, and `doc/datasheet.md`, which `make datasheet` wrote from that run,
+commit 5b0d42f with an empty HOME, which ended in SIGNOFF PASS for both configurations, and `doc/datasheet.md`, which `make datasheet` wrote from that run,
 holds them by corner with their curves. The OTA and comparator in the readout's benches are their
 Magic extraction with the parallel fingers merged (`make extracted`), and every other block is
 schematic. signoff marks those readout rows "on the schematic", because the benches hold schematic
@@ -142,9 +142,9 @@ holds the tables.
 
 | Bench | CPU | Note |
 |---|---|---|
-| whole `.ci/run` | 25.9 minutes on 8 cores, 141 minutes of CPU | clean clone of commit f817ab4, empty HOME |
-| convert | 402 s at tt, alone (`rusage time`, 325,000 iterations); 635 s inside the loaded sign-off | against a budget of 360 s, not met. About 5 ms of simulated time, to the 37th osc rise |
-| model | 190 to 247 s a corner in the sign-off (ngspice), plus about 7 s of Python | the transistor run is 130 to 170 s of it |
+| whole `.ci/run` | 21.7 minutes on 8 cores, 109 minutes of CPU | clean clone of commit 5b0d42f, empty HOME; the run before, on f817ab4, took 25.9 minutes and 141 minutes of CPU with the same figures |
+| convert | 402 s at tt, alone (`rusage time`, 325,000 iterations); 442 to 635 s inside the loaded sign-off | against a budget of 360 s, not met. About 5 ms of simulated time, to the 37th osc rise |
+| model | 146 to 191 s a corner in the sign-off of 5b0d42f (ngspice; 190 to 247 s in the run before), plus about 7 s of Python | most of it is the transistor run |
 | startup | about 3.5 minutes at each corner | three power-up cases |
 | sequencer | about 26 s, alone | Icarus, 5272 checks and the reset test |
 | flow | about 4.4 minutes, alone | OpenROAD flow on 2 cores and the timing at two corners |
