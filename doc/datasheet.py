@@ -288,13 +288,12 @@ def period_table(models):
 
 # curves
 
-def plot_conversion(build, path):
+def plot_conversion(cycles, path):
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(6, 3.4))
     for corner in CORNERS:
-        cycles = read_cycles(os.path.join(build, "readout", "spec", "convert", corner, "post.log"))
-        inputs = np.array([cycle[0] for cycle in cycles])
-        error = np.array([cycle[1] - cycle[0] for cycle in cycles]) * 1e3
+        inputs = np.array([cycle[0] for cycle in cycles[corner]])
+        error = np.array([cycle[1] - cycle[0] for cycle in cycles[corner]]) * 1e3
         axes.plot(inputs, error, "o-", color=CORNER_COLOURS[corner], label=corner)
     axes.axhline(0, color="grey", linewidth=0.5)
     axes.set_xlabel("input Vx (mV)")
@@ -426,12 +425,12 @@ def build_datasheet(build, out):
     readout_specs = load_specs("signoff/readout.toml")
     core_specs = load_specs("signoff/core.toml")
 
-    plot_conversion(build, os.path.join(out, "curve_conversion.png"))
+    cycles = {corner: read_cycles(os.path.join(build, "readout", "spec", "convert", corner, "post.log"))
+              for corner in CORNERS}
+    plot_conversion(cycles, os.path.join(out, "curve_conversion.png"))
     plot_loop(build, os.path.join(out, "curve_loop_gain.png"))
     plot_startup(build, os.path.join(out, "curve_startup.png"))
 
-    cycles = {corner: read_cycles(os.path.join(build, "readout", "spec", "convert", corner, "post.log"))
-              for corner in CORNERS}
     models = load_models(build)
     periods, repeats = segment_choice(models)
     noisiest = max(CORNERS, key=lambda corner: models[corner]["noise_uv"]["total"])
