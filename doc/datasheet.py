@@ -365,7 +365,7 @@ def plot_noise_time(models, corner, path):
     axes.axvline(100, color="grey", linestyle=":", linewidth=1)
     axes.set_xlabel("measurement time (ms)")
     axes.set_ylabel("input-referred noise (µVrms)")
-    axes.set_title(f"Noise by term, {corner}, 50 mV (model, estimate)")
+    axes.set_title(f"Noise by term, {corner}, worse end of the range (model, estimate)")
     axes.legend(fontsize=7)
     finish(figure, path)
 
