@@ -7,6 +7,8 @@ import subprocess
 
 import numpy as np
 
+from benches.measure import MeasureError, read_table
+
 DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
 RESULT = re.compile(r"^result (\w+) = (\S+)\s*$")
 
@@ -48,29 +50,11 @@ def read_results(text, names):
 
 
 def read_columns(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    if not os.path.exists(path):
-        raise SimulationError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise SimulationError(f"{path}: unparsed line ({error})") from None
-    if data.shape[0] < 2:
-        raise SimulationError(f"{path}: fewer than two rows")
-    if data.shape[1] != len(header):
-        raise SimulationError(f"{path}: {len(header)} names but {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path}: a value is not a number")
-    columns = {}
-    for name in names:
-        if name not in header:
-            raise SimulationError(f"{path}: no column {name} (has {' '.join(header)})")
-        columns[name] = data[:, header.index(name)]
-    if np.any(np.diff(columns[names[0]]) < 0):
-        raise SimulationError(f"{path}: {names[0]} runs backwards")
-    return columns
+    """Columns of a wrdata file by name, read as the benches' own measurements read them."""
+    try:
+        return read_table(path, names)
+    except MeasureError as error:
+        raise SimulationError(str(error)) from None
 
 
 def run(name, values, folder, names):
