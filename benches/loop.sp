@@ -29,7 +29,10 @@ lfb vg vint 1g
 * loads on vg and vint, the pump steering input tied low
 xsampler avdd 0 inp refp vcm vg s_in s_in_b s_ref s_ref_b s_cm s_cm_b sampler
 xpump avdd 0 0 rst vg vcm vbp_pump vcp_pump vbn_pump vcn_pump osc_hv charge_pump
-xcmp avdd 0 vint vcm ib_cmp rst cmp comparator
+* The comparator is held in reset. With vint at vcm its latch sits inside the hysteresis band, where
+* it has three operating points, and the operating point with the plate on inp found none at ss_cold.
+xcmp avdd 0 vint vcm ib_cmp rst_cmp cmp comparator
+vrst_cmp rst_cmp 0 {vdd}
 
 * plate selects, set per position below
 vs_in s_in 0 0
@@ -40,8 +43,8 @@ vs_cm s_cm 0 {vdd}
 vs_cm_b s_cm_b 0 0
 
 * loop gain measurement, shared with benches/ota_loop.sp
-* OTA copy for its transconductance, bench bias at the nominal 4 uA, output held at vcm
-igm_bias gm_bias 0 4u
+* OTA copy for its transconductance, bench bias at the nominal 1 uA, output held at vcm
+igm_bias gm_bias 0 1u
 xota_gm avdd 0 gm_inm vcm gm_out gm_bias ota
 vgm_in gm_inm vcm dc 0 ac 1
 vgm_out gm_out 0 1.2

@@ -2,7 +2,7 @@ Drawn integrator OTA alone, loop gain with the sampler plate on vcm and on inp
 
 * supplies, bias and vcm
 vavdd avdd 0 {vdd}
-iibias ibias 0 4u
+iibias ibias 0 1u
 ribias ibias 0 100meg
 vcm_src vcm_src 0 1.2
 rcm vcm_src vcm 1k
@@ -61,8 +61,8 @@ cpump vg 0 3.6f
 xwvg vg 0 cparasitic c=50f
 xwvint vint 0 cparasitic c=80f
 
-* OTA copy for its transconductance, bench bias at the nominal 4 uA, output held at vcm
-igm_bias gm_bias 0 4u
+* OTA copy for its transconductance, bench bias at the nominal 1 uA, output held at vcm
+igm_bias gm_bias 0 1u
 xota_gm avdd 0 gm_inm vcm gm_out gm_bias ota
 vgm_in gm_inm vcm dc 0 ac 1
 vgm_out gm_out 0 1.2

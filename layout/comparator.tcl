@@ -180,8 +180,7 @@ proc wire_up {row chan} {
 
 # row contents
 set p2 {
-    {tap avdd 2} {ptl tail avdd ibias} {tap avdd 2} {pbias ibias avdd ibias}
-    {tap avdd 2} {ptl tail avdd ibias} {tap avdd 2}
+    {tap avdd 2} {ptl tail avdd ibias} {tap avdd 2} {pbias ibias avdd ibias} {tap avdd 2}
 }
 # ABBABAAB puts both centroids of the input pair at the row centre
 set dummy_p {pin avdd avdd avdd}

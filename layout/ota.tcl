@@ -6,10 +6,11 @@ set kit {m 1 nf 1 guard 0 doports 0 gate_ring 0 conn_gates 0 viagate 0 viasrc 10
 # The input pair's columns get no Metal2 of their own: full-length strips beside the tail
 # strips added about 90 fF to each fold node.
 #        name  device W    L    gate contact, via1 coverage of the columns (%)
-set units {pin_t pmos 25  0.5 t 0     pin_b pmos 25 0.5 b 0     pm4_t pmos 8  4   t 100
+set units {pin_t pmos 25  0.5 t 0     pin_b pmos 25 0.5 b 0     pm4_t pmos 8.4 4  t 100
+           pm2_t pmos 2   4   t 100   pm3_t pmos 3  4   t 100
            pl2_t pmos 10  2   t 100   pl2_b pmos 10 2   b 100   pc1_t pmos 8  2   t 100
-           pc2_t pmos 1.5 4   t 100   ns4_t nmos 8  4   t 100   ns4_b nmos 8  4   b 100
-           nc1_t nmos 8   1   t 100   nb1_b nmos 8  1   b 100   nb2_b nmos 2  4   b 100}
+           pc2_t pmos 0.9 4   t 100   ns4_t nmos 8  4   t 100   ns4_b nmos 8  4   b 100
+           nc1_t nmos 8   1   t 100   nb1_b nmos 8  1   b 100   nb2_b nmos 0.5 4  b 100}
 foreach {name dev w l side vias} $units {
     cellname create ota_$name
     load ota_$name
@@ -109,9 +110,10 @@ set pb [expr {$pin + 27.0 + 0.77 + 1.84 + 0.77}]
 box values 0um 0um 95um 20um;    sg13g2::hvsubconn_guard_draw
 box values 0um 9.92um 95um 10.08um; sg13g2::hvsubconn_draw
 box values 0um ${pin}um 88.2um [expr {$pin + 27}]um; sg13g2::hvnwell_draw
-box values 0um ${pb}um 88.2um [expr {$pb + 12}]um; sg13g2::hvnwell_draw
+box values 0um ${pb}um 90.0um [expr {$pb + 12}]um; sg13g2::hvnwell_draw
 foreach y {0 10 20} {tiem1 -0.08 95.08 $y}
-foreach y [list $pin [expr {$pin + 27}] $pb [expr {$pb + 12}]] {tiem1 -0.08 88.28 $y}
+foreach y [list $pin [expr {$pin + 27}]] {tiem1 -0.08 88.28 $y}
+foreach y [list $pb [expr {$pb + 12}]] {tiem1 -0.08 90.08 $y}
 
 # input pair, dummy + 48 pairs + dummy; column j is contact c(j-1), and even c are tail
 set yb [expr {$pin + 1}]; set yt [expr {$pin + 26}]
@@ -149,29 +151,33 @@ track $yfp [expr {[lindex $fp 0] - .15}] [expr {[lindex $fp end] + .15}] $fp 1
 set inm [expr {$yt + .22}]; set inp [expr {$yb - .22}]
 
 # avdd well
-set yb [expr {$pb + 1}]; set yt [expr {$pb + 11}]; set ym [expr {$yt - 8}]
-# mirror row xmb0 | xmt x10 | xmpa, and xmpb, gates ibias
-set cm [fins pm4_t 1.0 $ym 12]
-set cpb [fins pm4_t [past $cm] $ym 1]
-strap t $ym $yt [expr {[lindex $cm 0] - .15}] [lindex [span $cpb 0 0 4] 1]
-foreach x [concat [every $cm 1 2] [lindex $cpb 0]] {totie $x $yt [expr {$yt + 1}]}
-foreach x [every $cm 1 2] {totie $x $ym [expr {$yb - 1}]}
-tostrap [lindex $cm 0] t $ym $yt
+set yb [expr {$pb + 1}]; set yt [expr {$pb + 11}]; set ym [expr {$yt - 8.4}]
+# mirror row xmb0 | xmt x10 | xmpa | xmpb, gates ibias, diffusion tops level with the gate strap
+# The narrow devices stand apart, because a gate beside a wider neighbour's diffusion breaks the
+# poly to active spacing.
+set cb0 [fins pm2_t 1.0 [expr {$yt - 2}] 1]
+set cm [fins pm4_t [past $cb0] $ym 10]
+set cpa [fins pm3_t [past $cm] [expr {$yt - 3}] 1]
+set cpb [fins pm2_t [past $cpa] [expr {$yt - 2}] 1]
+strap t $ym $yt [expr {[lindex $cb0 0] - .15}] [lindex [span $cpb 0 0 4] 1]
+foreach x [concat [lindex $cb0 1] [every $cm 0 2] [lindex $cpa 0] [lindex $cpb 0]] {totie $x $yt [expr {$yt + 1}]}
+foreach x [every $cm 0 2] {totie $x $ym [expr {$yb - 1}]}
+tostrap [lindex $cb0 0] t $ym $yt
 set ytail [expr {$ym + .6}]
-track $ytail [expr {[lindex $cm 2] - .15}] [expr {[lindex $cm 10] + .15}] [at $cm {2 4 6 8 10}]
+track $ytail [expr {[lindex $cm 1] - .15}] [expr {[lindex $cm 9] + .15}] [at $cm {1 3 5 7 9}]
 # cascode gate reference xmcp2 and xmcp1, gates vcp
-set cc2 [fins pc2_t [past $cpb] [expr {$yt - 1.5}] 1]
-set cc1 [fins pc1_t [past $cc2] $ym 1]
+set cc2 [fins pc2_t [past $cpb] [expr {$yt - [lindex $unit(pc2_t) 0]}] 1]
+set cc1 [fins pc1_t [past $cc2] [expr {$yt - 8}] 1]
 totie [lindex $cc2 0] $yt [expr {$yt + 1}]
 track [expr {$yt - .8}] [expr {[lindex $cc2 1] - .15}] [expr {[lindex $cc1 0] + .15}] [list [lindex $cc2 1] [lindex $cc1 0]]
-tostrap [lindex $cc1 1] t $ym $yt
+tostrap [lindex $cc1 1] t [expr {$yt - 8}] $yt
 # load stack 9 7 8 10 10 8 7 9, vcp gates on top and mir gates below
 set cl [past $cc1]
 foreach name {pl2_t pl2_b pl2_b pl2_t pl2_t pl2_b pl2_b pl2_t} {
     fin $name [lindex $cl end] $yb
     lappend cl [expr {[lindex $cl end] + 2.38}]
 }
-strap t $yb $yt [lindex [span $cc2 0 0 4] 0] 87.75
+strap t $yb $yt [lindex [span $cc2 0 0 4] 0] [expr {max(87.75, [lindex [span $cl 7 7 2] 1])}]
 strap b $yb $yt {*}[span $cl 1 6 2]
 foreach x [at $cl {2 6}] {totie $x $yt [expr {$yt + 1}]; totie $x $yb [expr {$yb - 1}]}
 tostrap [lindex $cl 4] b $yb $yt
@@ -179,29 +185,38 @@ set yout [expr {$yb + 1.2}]; set ymir [expr {$yb + 7.8}]; set ybias [expr {$yb +
 track $yout [expr {[lindex $cl 0] - .15}] [expr {[lindex $cl 8] + .15}] [at $cl {0 8}]
 track [expr {$yb + 3.4}] [expr {[lindex $cl 1] - .15}] [expr {[lindex $cl 7] + .15}] [at $cl {1 7}]
 track [expr {$yb + 5.6}] [expr {[lindex $cl 3] - .15}] [expr {[lindex $cl 5] + .15}] [at $cl {3 5}]
-track $ymir [expr {[lindex $cl 4] - .15}] 79.05 [at $cl {4}]
+track $ymir [expr {min([lindex $cl 4], 78.9) - .15}] [expr {max([lindex $cl 4], 78.9) + .15}] [at $cl {4}]
 # vbn from xmpa and vcn from xmpb to their trunks
-track $ybias [expr {[lindex $cm 12] - .15}] 55.9 [list [lindex $cm 12]]
-track $ybias [expr {[lindex $cpb 1] - .15}] 60.28 [list [lindex $cpb 1]]
+foreach {cols trunk} [list $cpa 55.75 $cpb 60.13] {
+    set x [lindex $cols 1]
+    col $x [expr {$ybias - .2}] [expr {$yt - 1.9}]
+    track $ybias [expr {min($x, $trunk) - .15}] [expr {max($x, $trunk) + .15}] [list $x]
+}
 
 # NMOS
-# Sink rows 1 (gates below) and 2 (gates above) are mirror images with xm3 (A) and xm4 (B)
-# swapped, each with one bias device (N = xmnr, M = xmnc1) and its odd finger at one end.
-set cs1 [fins ns4_b 1.0 11.0 17]
-set cs2 [fins ns4_t 1.0 1.0 17]
-set d1 {B A B A N A B B A}
-set d2 {B A A B M B A B A}
+# Sink rows 1 (gates below) and 2 (gates above) with xm3 (A) and xm4 (B), each with its odd
+# finger at one end, and a one-finger bias device after each (xmnr in row 1, xmnc1 in row 2).
+set cs1 [fins ns4_b 1.0 11.0 15]
+set cs2 [fins ns4_t 1.0 1.0 15]
+set cn [fins ns4_b [past $cs1] 11.0 1]
+set cmn [fins ns4_t [past $cs2] 1.0 1]
+set nrs [lindex $cn 1]; set ncp [lindex $cmn 1]
+# The cascodes and the bias row start 4.4 um past the bias devices, so that they reach the ring on
+# the right. A gap there leaves a strip of thick oxide narrower than TGO.f between it and the ring.
+set xright [expr {[past $cn] + 3.58}]
+set d1 {B A B A A B B A}
+set d2 {B A A B B A B A}
 set fm1 {}; set fp1 {}; set fm2 {}; set fp2 {}
-foreach d $d1 i {1 3 5 7 9 11 13 15 17} {
-    switch $d {A {lappend fm1 [lindex $cs1 $i]} B {lappend fp1 [lindex $cs1 $i]} N {set nrs [lindex $cs1 $i]}}
+foreach d $d1 i {1 3 5 7 9 11 13 15} {
+    switch $d {A {lappend fm1 [lindex $cs1 $i]} B {lappend fp1 [lindex $cs1 $i]}}
 }
-foreach d $d2 i {0 2 4 6 8 10 12 14 16} {
-    switch $d {A {lappend fm2 [lindex $cs2 $i]} B {lappend fp2 [lindex $cs2 $i]} M {set ncp [lindex $cs2 $i]}}
+foreach d $d2 i {0 2 4 6 8 10 12 14} {
+    switch $d {A {lappend fm2 [lindex $cs2 $i]} B {lappend fp2 [lindex $cs2 $i]}}
 }
-foreach x [every $cs1 0 2] {totie $x 11.0 10; totie $x 19.0 20}
-foreach x [every $cs2 1 2] {totie $x 1.0 0; totie $x 9.0 10}
+foreach x [concat [every $cs1 0 2] [lindex $cn 0]] {totie $x 11.0 10; totie $x 19.0 20}
+foreach x [concat [every $cs2 1 2] [lindex $cmn 0]] {totie $x 1.0 0; totie $x 9.0 10}
 # vbn straps, row 2's running on over the bias row to xmnrc
-strap b 11.0 19.0 {*}[span $cs1 0 16 4]
+strap b 11.0 19.0 [lindex [span $cs1 0 0 4] 0] [lindex [span $cn 0 0 4] 1]
 strap t 1.0 9.0 [lindex [span $cs2 0 0 4] 0] 88.0
 foreach i {0 6 12} {
     set x [mid {*}[at $cs1 [list $i [expr {$i + 1}]]]]
@@ -209,7 +224,7 @@ foreach i {0 6 12} {
 }
 # cascodes xm5 (A) and xm6 (B) in islands A BB AA BB AA B, gates vcn
 set cc {}
-set x [past $cs1]
+set x $xright
 foreach n {1 2 2 2 2 1} {
     set cols [fins nc1_t $x 11.0 $n]
     lappend cc {*}$cols
@@ -219,7 +234,7 @@ set ccn {fm out mir fp mir out fm out mir fp mir out fm out fp mir}
 foreach x $cc n $ccn {lappend on($n) $x}
 strap t 11.0 19.0 59.9 [lindex [span $cc 14 14 1] 1]
 # bias row xmcn2 | xmcn1 | xmnrc | xmnc2, gates vcn
-set b2 [fins nb2_b [past $cs2] 1.0 1]
+set b2 [fins nb2_b $xright 1.0 1]
 set b1 [fins nb1_b [past $b2] 1.0 2]
 set b3 [fins nb1_b [past $b1] 1.0 2]
 set b4 [fins nb1_b [past $b3] 1.0 2]
@@ -227,8 +242,9 @@ strap b 1.0 9.0 59.9 [lindex [span $b4 1 1 1] 1]
 totie [lindex $b2 0] 1.0 0
 tostrap [lindex $b1 1] b 1.0 9.0
 foreach x [at $b3 {0 2}] {tostrap $x t 1.0 9.0}
+col [lindex $b2 1] 1.2 2.2
 track 2.0 [expr {[lindex $b2 1] - .15}] [expr {[lindex $b1 2] + .15}] [concat [lindex $b2 1] [at $b1 {0 2}]]
-track 2.0 87.45 [expr {[lindex $b4 2] + .15}] [at $b4 {0 2}]
+track 2.0 [expr {min([lindex $b4 0], 87.6) - .15}] [expr {max([lindex $b4 2], 87.6) + .15}] [at $b4 {0 2}]
 # NMOS tracks
 track 13.5 [expr {[lindex $fm1 0] - .15}] [expr {[lindex $on(fm) end] + .15}] [concat $fm1 $on(fm)]
 track 15.0 [expr {[lindex $fp1 0] - .15}] [expr {[lindex $on(fp) end] + .15}] [concat $fp1 $on(fp)]

@@ -11,8 +11,8 @@ vloop_c   vcn      inc_gate 0
 iloop_c   avss     inc_gate 0
 
 * OTA and comparator sinks
-xmn_ota   n_ota    iref     avss   avss sg13_hv_nmos w=80u  l=10u  ng=80  $ 80 units, 4 uA
-xmn_otac  ib_ota   vcn      n_ota  avss sg13_hv_nmos w=16u  l=1u   ng=4   $ cascode density
+xmn_ota   n_ota    iref     avss   avss sg13_hv_nmos w=20u  l=10u  ng=20  $ 20 units, 1 uA
+xmn_otac  ib_ota   vcn      n_ota  avss sg13_hv_nmos w=4u   l=1u   ng=1   $ cascode density
 xmn_cmp   n_cmp    iref     avss   avss sg13_hv_nmos w=20u  l=10u  ng=20  $ 20 units, 1 uA
 xmn_cmpc  ib_cmp   vcn      n_cmp  avss sg13_hv_nmos w=4u   l=1u   ng=1   $ cascode density
 

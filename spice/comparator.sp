@@ -4,7 +4,7 @@
 
 * bias diode and tail
 xmp_bias  ibias  ibias avdd   avdd sg13_hv_pmos w=2u  l=8u   ng=1  $ 1 uA pulled out of ibias
-xmp_tail  tail   ibias avdd   avdd sg13_hv_pmos w=16u l=8u   ng=8  $ 8 units, 8 uA, long for low noise
+xmp_tail  tail   ibias avdd   avdd sg13_hv_pmos w=8u  l=8u   ng=4  $ 4 units, 4 uA, long for low noise
 
 * input pair
 xmp_inp   na     vin   tail   avdd sg13_hv_pmos w=80u l=2u   ng=8  $ weak inversion keeps h steady over process
