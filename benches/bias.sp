@@ -81,8 +81,8 @@ let ib_ota_ua = iota*1e6
 let ib_cmp_ua = icmp*1e6
 let ib_ota_1v2_ua = abs(iotalo)*1e6
 let ib_ota_top_ua = abs(iotahi)*1e6
-if ib_ota_ua < 3.5
-  echo "error: ib_ota far from 4 uA"
+if ib_ota_ua < 0.875
+  echo "error: ib_ota far from 1 uA"
   quit 1
 end
 echo "supply_ua = $&supply_ua"
