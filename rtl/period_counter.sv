@@ -1,11 +1,12 @@
 `timescale 1ns / 1ps
 
-// Period counter of the readout on the 10 MHz clock. It synchronises osc, the selects and
-// cycle_start through two flops each, takes the phase of every period from the selects at the rise
-// that opens it, and adds the clock edges of the period to the count of that phase. We keep no
-// segment count here, so the counter cannot drift out of step with the selects. Counting starts at
-// the first cycle start that the counter sees, and after K cycles the counts are loaded into the
-// outputs with a one-clock valid while the next measurement starts on the same osc rise.
+// Period counter of the readout on both edges of the 10 MHz clock, so in steps of 50 ns. It
+// synchronises osc, the selects and cycle_start through two flops each, takes the phase of every
+// period from the selects at the rise that opens it, and adds the clock edges of the period to the
+// count of that phase. We keep no segment count here, so the counter cannot drift out of step with
+// the selects. Counting starts at the first cycle start that the counter sees, and after K cycles
+// the counts are loaded into the outputs with a one-clock valid while the next measurement starts
+// on the same osc rise.
 module period_counter #(
     parameter int WIDTH = 24
 ) (
@@ -29,10 +30,15 @@ module period_counter #(
     logic local_reset_n;
     logic [1:0] osc_sync;
     logic osc_last;
+    logic [1:0] osc_fall_sync;
+    logic osc_early;
     logic [1:0] ref_sync;
     logic [1:0] x_sync;
     logic [1:0] start_sync;
     logic rise;
+    logic after_fall;
+    logic opening;
+    logic opened_after_fall;
     logic new_cycle;
 
     logic [7:0] held_cycles;
@@ -51,7 +57,9 @@ module period_counter #(
     logic in_reference;
     logic in_signal;
     logic [WIDTH-1:0] current;
-    logic full;
+    logic [1:0] step;
+    logic [WIDTH:0] sum;
+    logic carry;
     logic [WIDTH-1:0] bumped;
     logic [WIDTH-1:0] next_offset;
     logic [WIDTH-1:0] next_reference;
@@ -85,9 +93,33 @@ module period_counter #(
     end
     assign rise = osc_sync[1] && !osc_last;
 
+    // Falling-edge osc synchroniser. At a detected rise, osc_early holds what the falling clock
+    // edge just before the first rising sample of the new osc level saw. If osc was still low
+    // there, it rose after that falling edge, which then belongs to the period the rise closes.
+    // Either synchroniser may resolve a rise near its own edge either way. The counts stay exact,
+    // because both periods at a boundary use the one after_fall of its rise. osc_fall_sync has no
+    // reset, because it is read only at a detected rise.
+    always_ff @(negedge clk) begin
+        osc_fall_sync <= {osc_fall_sync[0], osc};
+    end
+
+    always_ff @(posedge clk or negedge local_reset_n) begin
+        if (!local_reset_n) begin
+            osc_early <= 1'b1;
+            opening <= 1'b0;
+            opened_after_fall <= 1'b0;
+        end else begin
+            osc_early <= osc_fall_sync[1];
+            opening <= rise;
+            opened_after_fall <= after_fall;
+        end
+    end
+    assign after_fall = !osc_early;
+
     // K (1 to 255) is taken while reset_n is low and held from its release. With K = 0, or with a
     // P that keeps cycle_start low, nothing is counted and valid never rises. With WIDTH = 24 a
-    // phase holds 2PK periods of up to 6.9 ms at P*K = 120, and of up to 205 us at P*K = 4080.
+    // phase holds 2PK periods of up to 3.49 ms at P*K = 120, and of up to 102 us at P*K = 4080.
+    // The latch closes at the release, and the flow times it with reset_n as a clock.
     always_latch begin
         if (!reset_n) held_cycles <= cycles;
     end
@@ -119,17 +151,21 @@ module period_counter #(
         end
     end
 
-    // Quantisation: the clock edge at which a rise is detected is counted in the period that the
-    // rise closes, so a period counts exactly the clock edges after the osc rise that opens it up
-    // to the one that closes it. The rounding of a boundary shared by two phases therefore enters
-    // both, with opposite signs, and no edge of a measurement is lost or counted twice. A count
-    // that would pass all ones stays there, and overflow is asserted with that measurement.
+    // Quantisation: every rising clock edge adds two, for itself and the falling edge before it.
+    // The edge at which a rise is detected adds only 1 + after_fall to the period that the rise
+    // closes, and the next edge adds the remaining 1 - after_fall to the period it opens. A period
+    // therefore counts exactly the clock edges between its two osc rises, the rounding of a
+    // boundary shared by two phases enters both with opposite signs, and no edge of a measurement
+    // is lost or counted twice. A count that would pass all ones stays there, and overflow is
+    // asserted with that measurement.
     assign in_offset = (phase == OFFSET);
     assign in_reference = (phase == REFERENCE);
     assign in_signal = (phase == SIGNAL);
     assign current = in_offset ? total_offset : (in_reference ? total_reference : total_signal);
-    assign full = &current;
-    assign bumped = full ? current : current + 1'b1;
+    assign step = rise ? {1'b0, after_fall} + 2'd1 : (opening ? 2'd3 - {1'b0, opened_after_fall} : 2'd2);
+    assign sum = {1'b0, current} + {{(WIDTH - 1){1'b0}}, step};
+    assign carry = sum[WIDTH];
+    assign bumped = carry ? '1 : sum[WIDTH-1:0];
     assign next_offset = in_offset ? bumped : total_offset;
     assign next_reference = in_reference ? bumped : total_reference;
     assign next_signal = in_signal ? bumped : total_signal;
@@ -150,7 +186,7 @@ module period_counter #(
                 total_offset <= next_offset;
                 total_reference <= next_reference;
                 total_signal <= next_signal;
-                saturated <= saturated || full;
+                saturated <= saturated || carry;
             end
         end
     end
@@ -169,7 +205,7 @@ module period_counter #(
                 count_offset <= next_offset;
                 count_reference <= next_reference;
                 count_signal <= next_signal;
-                overflow <= saturated || full;
+                overflow <= saturated || carry;
             end
         end
     end
