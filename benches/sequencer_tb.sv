@@ -40,9 +40,22 @@ module sequencer_tb;
         .valid(narrow_valid), .overflow(narrow_overflow)
     );
 
-    // 10 MHz rising at 50 ns + n 100 ns. Every osc edge lies a quarter ns off the ns grid, so
-    // never on a clock edge.
-    always #50 clk = ~clk;
+    // 10 MHz rising at 50 ns + n 100 ns and high for clock_high ns, which the command line sets to
+    // 45, 50 or 55 (+clock_high=45). Every osc edge lies a quarter ns off the ns grid, so never on a
+    // clock edge.
+    int clock_high = 50;
+
+    initial begin
+        if ($value$plusargs("clock_high=%d", clock_high) && (clock_high < 45 || clock_high > 55))
+            $fatal(1, "clock high time %0d ns is outside the 45 to 55 ns of the clock's duty cycle", clock_high);
+        #50;
+        forever begin
+            clk = 1'b1;
+            #(clock_high);
+            clk = 1'b0;
+            #(100 - clock_high);
+        end
+    end
 
     int seed = SEED;
     int checks = 0;
@@ -69,6 +82,14 @@ module sequencer_tb;
         return (ps < 50000) ? 0 : (ps - 50000) / 100000 + 1;
     endfunction
 
+    // clock edges of both kinds up to now
+    function automatic longint clock_edges();
+        longint ps, first_fall;
+        ps = longint'($realtime * 1000.0);
+        first_fall = 50000 + 1000 * clock_high;
+        return clock_rises() + ((ps < first_fall) ? 0 : (ps - first_fall) / 100000 + 1);
+    endfunction
+
     function automatic real rise_time(input longint n);
         return 50.0 + 100.0 * (n - 1);
     endfunction
@@ -84,7 +105,7 @@ module sequencer_tb;
     bit model_started;
     int model_periods, model_cycles;
     bit periods_legal, counting;
-    longint release_edges;
+    longint release_rises;
     int sequence_position;
     int measure_position;
     longint last_rise_edges;
@@ -127,20 +148,21 @@ module sequencer_tb;
 
     // P and K as the reset is released
     function automatic void model_release();
-        release_edges = clock_rises();
+        release_rises = clock_rises();
         model_periods = periods;
         model_cycles = cycles;
         periods_legal = (model_periods >= 1) && (model_periods <= 16);
     endfunction
 
-    // Called at each osc rise, before osc goes high. The edges of a period are the clock rises
-    // between its two osc rises, and the counter detects a rise on the third clock rise after it.
-    // The counter misses a rise that comes before the third clock rise after the release, and
-    // counting starts at the first rise that it sees at the start of a cycle.
+    // Called at each osc rise, before osc goes high. The edges of a period are the clock edges of
+    // both kinds between its two osc rises, and the counter detects a rise on the third clock rise
+    // after it. The counter misses a rise that comes before the third clock rise after the release,
+    // and counting starts at the first rise that it sees at the start of a cycle.
     function automatic void model_rise();
         logic [1:0] code;
-        longint edges;
-        edges = clock_rises();
+        longint rises, edges;
+        rises = clock_rises();
+        edges = clock_edges();
         if (!model_started) begin
             model_started = 1;
         end else begin
@@ -152,7 +174,7 @@ module sequencer_tb;
                         closed_counts[p] = total[p];
                         total[p] = 0;
                     end
-                    valid_edge = edges + 3;
+                    valid_edge = rises + 3;
                     closed++;
                     measure_position = 0;
                 end
@@ -160,7 +182,7 @@ module sequencer_tb;
             if (periods_legal) sequence_position = (sequence_position + 1) % (6 * model_periods);
         end
         if (!counting && periods_legal && model_cycles >= 1 && sequence_position == 0
-            && edges >= release_edges + 3) begin
+            && rises >= release_rises + 3) begin
             counting = 1;
             measure_position = 0;
         end
@@ -257,6 +279,16 @@ module sequencer_tb;
         release_after(new_periods, new_cycles, osc_high, with_narrow, draw(3000, 9000));
     endtask
 
+    // P and K moved change_ns after the release, before the first rise at first_rise_ns
+    task automatic change_before_first_rise(input int new_periods, input int new_cycles, input int change_ns,
+                                            input int later_periods, input int later_cycles, input int first_rise_ns,
+                                            input bit with_narrow);
+        release_after(new_periods, new_cycles, 1'b0, with_narrow, change_ns);
+        periods = later_periods[4:0];
+        cycles = later_cycles[7:0];
+        #(first_rise_ns - change_ns);
+    endtask
+
     // P and K moved a short time after the first rise
     task automatic change_after_first_rise(input int delay_ns, input int new_periods, input int new_cycles);
         int period;
@@ -282,6 +314,21 @@ module sequencer_tb;
             #(high);
             osc = 1'b0;
             #(period - high);
+        end
+    endtask
+
+    // Runt periods of 0.2 to 0.6 us, high and low for more than a clock period each. The segment
+    // sequencer takes each as a period, and the counter must count it as one.
+    task automatic runts(input int count);
+        int high, low;
+        for (int i = 0; i < count; i++) begin
+            high = draw(110, 200);
+            low = draw(110, 400);
+            model_rise();
+            osc = 1'b1;
+            #(high);
+            osc = 1'b0;
+            #(low);
         end
     endtask
 
@@ -347,6 +394,46 @@ module sequencer_tb;
         restart(3, 1, 1'b0, 1'b0);
         change_after_first_rise(draw(30, 300), 3, 2);
         oscillate(3 * 6 * 3 - 1, 60, 250);
+        finish_run();
+
+        // P and K moved 30 ns to 2 us after the release, before the first rise, among them to P = 0
+        // and K = 0, which would stop the count. The values at the release must hold.
+        change_before_first_rise(2, 1, 30, 0, 0, draw(3000, 9000), 1'b1);
+        oscillate(2 * 6 * 2, 60, 250);
+        finish_run();
+        change_before_first_rise(3, 2, draw(30, 2000), 17, 255, draw(3000, 9000), 1'b0);
+        oscillate(6 * 3 * 2, 60, 250);
+        finish_run();
+
+        // first rise 150 us after the release, as after a wake from power-down
+        change_before_first_rise(2, 1, 1000, 0, 0, 150000, 1'b1);
+        oscillate(2 * 6 * 2, 60, 250);
+        finish_run();
+        change_before_first_rise(1, 3, draw(30, 140000), 5, 1, 150000, 1'b0);
+        oscillate(2 * 6 * 3, 60, 250);
+        finish_run();
+        release_after(2, 2, 1'b0, 1'b1, 150000);
+        oscillate(6 * 2 * 2, 60, 250);
+        finish_run();
+
+        // P and K moved right after a first rise that comes 150 ns (inside the counter's reset
+        // synchroniser) or 400 ns after the release
+        release_after(2, 1, 1'b0, 1'b1, 150);
+        change_after_first_rise(30, 0, 0);
+        oscillate(3 * 6 * 2 - 1, 60, 250);
+        finish_run();
+        release_after(3, 1, 1'b0, 1'b0, 400);
+        change_after_first_rise(draw(30, 300), 16, 7);
+        oscillate(2 * 6 * 3 - 1, 60, 250);
+        finish_run();
+
+        // runt periods among ordinary ones
+        restart(2, 2, 1'b0, 1'b1);
+        oscillate(5, 60, 250);
+        runts(6);
+        oscillate(10, 60, 250);
+        runts(3);
+        oscillate(24, 60, 250);
         finish_run();
 
         // First rise 20 to 300 ns after the release. The counter misses a rise inside its reset
