@@ -2,10 +2,12 @@
 
 import json
 import math
+import re
 
 CORNERS = ("slow", "fast")
-CLOCKS = ("clk", "osc")
+CLOCKS = ("clk", "osc", "reset_n")
 CHECKS = ("setup", "hold")
+UNCHECKED = ("unclocked_pins", "unconstrained_endpoints")
 
 
 class FlowError(Exception):
@@ -64,7 +66,7 @@ def read_slacks(text):
 
 
 def worst_slacks(texts):
-    """Worst setup and hold slack over both corners and both clocks, from the reports of every corner."""
+    """Worst setup and hold slack over both corners and every clock, from the reports of every corner."""
     slacks = {}
     for text in texts:
         for key, slack in read_slacks(text).items():
@@ -81,3 +83,37 @@ def worst_slacks(texts):
 
 def _every_key():
     return [(corner, clock, check) for corner in CORNERS for clock in CLOCKS for check in CHECKS]
+
+
+def read_unchecked(text):
+    """Counts of flow/sta.tcl, one 'unchecked CORNER KIND COUNT' line each."""
+    counts = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 4 or fields[0] != "unchecked":
+            raise FlowError(f"unread line in the unchecked report: {line!r}")
+        _, corner, kind, value = fields
+        if corner not in CORNERS or kind not in UNCHECKED:
+            raise FlowError(f"unknown corner or kind: {line!r}")
+        if not re.fullmatch(r"[0-9]+", value):
+            raise FlowError(f"the count is not a whole number: {line!r}")
+        if (corner, kind) in counts:
+            raise FlowError(f"count given twice: {line!r}")
+        counts[(corner, kind)] = int(value)
+    return counts
+
+
+def most_unchecked(texts):
+    """Most unclocked register pins and unconstrained endpoints at either corner, from the reports of every corner."""
+    counts = {}
+    for text in texts:
+        for key, count in read_unchecked(text).items():
+            if key in counts:
+                raise FlowError(f"count of {' '.join(key)} given in two reports")
+            counts[key] = count
+    missing = [f"{corner} {kind}" for corner in CORNERS for kind in UNCHECKED if (corner, kind) not in counts]
+    if missing:
+        raise FlowError(f"no count for {', '.join(missing)}")
+    return tuple(max(counts[(corner, kind)] for corner in CORNERS) for kind in UNCHECKED)

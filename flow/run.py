@@ -9,7 +9,7 @@ import sys
 FLOW = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(FLOW)
 sys.path.insert(0, FLOW)
-from reports import FlowError, metrics, routing_violations, worst_slacks  # noqa: E402
+from reports import FlowError, metrics, most_unchecked, routing_violations, worst_slacks  # noqa: E402
 
 LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -55,18 +55,24 @@ def main():
 
     # each corner in its own openroad run
     reports = []
+    unchecked = []
     for corner, liberty in LIBERTY.items():
         slacks = os.path.join(folder, f"slack_{corner}.txt")
+        counts = os.path.join(folder, f"unchecked_{corner}.txt")
         env = dict(os.environ, FLOW_RESULTS=results, FLOW_LIBERTY=os.path.join(platform, "lib", liberty),
-                   FLOW_CORNER=corner, FLOW_SDC=os.path.join(FLOW, "constraint.sdc"), FLOW_SLACKS=slacks)
-        if os.path.exists(slacks):
-            os.remove(slacks)
+                   FLOW_CORNER=corner, FLOW_SDC=os.path.join(FLOW, "constraint.sdc"), FLOW_SLACKS=slacks,
+                   FLOW_UNCHECKED=counts)
+        for path in (slacks, counts):
+            if os.path.exists(path):
+                os.remove(path)
         run(["openroad", "-no_init", "-exit", os.path.join(FLOW, "sta.tcl")],
             os.path.join(folder, f"sta_{corner}.log"), env=env, cwd=folder, minutes=STA_MINUTES)
         reports.append(read(slacks))
+        unchecked.append(read(counts))
 
     violations = routing_violations(read(os.path.join(logs, "5_2_route.json")))
     setup, hold = worst_slacks(reports)
+    unclocked, unconstrained = most_unchecked(unchecked)
     design = metrics(read(os.path.join(logs, "6_report.json")),
                      ["finish__design__instance__count__stdcell", "finish__design__instance__area__stdcell",
                       "finish__design__die__area"])
@@ -74,6 +80,8 @@ def main():
     print(f"routing_violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    print(f"unclocked_pins = {unclocked}")
+    print(f"unconstrained_endpoints = {unconstrained}")
     print(f"cells = {int(design['finish__design__instance__count__stdcell'])}")
     print(f"cell_area_um2 = {design['finish__design__instance__area__stdcell']:.1f}")
     print(f"die_area_um2 = {design['finish__design__die__area']:.1f}")

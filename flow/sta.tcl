@@ -1,5 +1,5 @@
 # Sign-off timing of the routed sequencer at one corner, loaded alone, with a 5% derate
-# FLOW_RESULTS, FLOW_LIBERTY, FLOW_CORNER, FLOW_SDC and FLOW_SLACKS come from flow/run.py.
+# FLOW_RESULTS, FLOW_LIBERTY, FLOW_CORNER, FLOW_SDC, FLOW_SLACKS and FLOW_UNCHECKED come from flow/run.py.
 read_db $::env(FLOW_RESULTS)/6_final.odb
 read_liberty $::env(FLOW_LIBERTY)
 read_spef $::env(FLOW_RESULTS)/6_final.spef
@@ -19,7 +19,7 @@ foreach {check delay} {setup max hold min} {
             dict set worst $clock $slack
         }
     }
-    foreach clock {clk osc} {
+    foreach clock {clk osc reset_n} {
         if {[dict exists $worst $clock]} {
             puts $slacks [format "slack %s %s %s %.4f" $::env(FLOW_CORNER) $clock $check [dict get $worst $clock]]
         } else {
@@ -29,7 +29,21 @@ foreach {check delay} {setup max hold min} {
 }
 close $slacks
 
+# Register and latch pins that no clock reaches, and endpoints that no check constrains. Each
+# group that check_timing_cmd returns is its message followed by the pins.
+set unchecked [open $::env(FLOW_UNCHECKED) w]
+foreach {kind flags} {unclocked_pins {0 0 0 1 0 0 0} unconstrained_endpoints {0 0 0 0 1 0 0}} {
+    set count 0
+    foreach group [sta::check_timing_cmd {*}$flags] {
+        incr count [expr {[llength $group] - 1}]
+    }
+    puts $unchecked "unchecked $::env(FLOW_CORNER) $kind $count"
+}
+close $unchecked
+
+check_setup -verbose
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded
+report_checks -path_delay max -fall_from [get_clocks clk] -rise_to [get_clocks clk] -format full_clock_expanded
 report_checks -to [get_pins -hierarchical *osc_sync*0*/D] -unconstrained
 report_check_types -max_slew -max_capacitance -max_fanout -violators

@@ -8,7 +8,8 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases", "flow")
 sys.path.insert(0, os.path.join(HERE, "..", "flow"))
-from reports import FlowError, metrics, read_slacks, routing_violations, worst_slacks  # noqa: E402
+from reports import (FlowError, metrics, most_unchecked, read_slacks, read_unchecked,  # noqa: E402
+                     routing_violations, worst_slacks)
 
 
 def case(name):
@@ -22,9 +23,14 @@ def report(values):
     return "".join(f"slack {corner} {clock} {check} {slack}\n" for (clock, check), slack in values.items())
 
 
-def corner(name, clk_setup=50.0, osc_setup=20000.0, clk_hold=0.5, osc_hold=0.6):
+def corner(name, clk_setup=50.0, osc_setup=20000.0, clk_hold=0.5, osc_hold=0.6, reset_setup=30.0, reset_hold=19.0):
     return report({"corner": name, ("clk", "setup"): clk_setup, ("osc", "setup"): osc_setup,
-                   ("clk", "hold"): clk_hold, ("osc", "hold"): osc_hold})
+                   ("reset_n", "setup"): reset_setup, ("clk", "hold"): clk_hold, ("osc", "hold"): osc_hold,
+                   ("reset_n", "hold"): reset_hold})
+
+
+def counts(name, unclocked, unconstrained):
+    return f"unchecked {name} unclocked_pins {unclocked}\nunchecked {name} unconstrained_endpoints {unconstrained}\n"
 
 
 # routing violations
@@ -60,8 +66,9 @@ def test_metrics_missing_key():
 # slacks
 
 def test_slacks_known_answer():
+    # the worst setup is the reset clock's at the slow corner, the worst hold clk's at the fast one
     setup, hold = worst_slacks([case("slack_slow.txt"), case("slack_fast.txt")])
-    assert setup == pytest.approx(59.626)
+    assert setup == pytest.approx(29.6615)
     assert hold == pytest.approx(0.1875)
 
 
@@ -69,7 +76,8 @@ def test_slacks_read_every_line():
     slacks = read_slacks(case("slack_fast.txt"))
     assert slacks[("fast", "osc", "setup")] == pytest.approx(24999.0254)
     assert slacks[("fast", "clk", "hold")] == pytest.approx(0.1875)
-    assert len(slacks) == 4
+    assert slacks[("fast", "reset_n", "hold")] == pytest.approx(19.741)
+    assert len(slacks) == 6
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -89,6 +97,16 @@ def test_worst_clock_in_both_orders(clk_setup, osc_setup, clk_hold, osc_hold, ex
     assert worst_slacks(reports) == expected
 
 
+@pytest.mark.parametrize("reset_setup, reset_hold, expected", [
+    (1.5, 0.1, (1.5, 0.1)),
+    (80.0, 40.0, (50.0, 0.5)),
+])
+def test_reset_clock_taken(reset_setup, reset_hold, expected):
+    reports = [corner("slow", reset_setup=90.0, reset_hold=45.0),
+               corner("fast", reset_setup=reset_setup, reset_hold=reset_hold)]
+    assert worst_slacks(reports) == expected
+
+
 def test_negative_slack_kept():
     setup, hold = worst_slacks([corner("slow", clk_setup=-1.25), corner("fast", osc_hold=-0.03)])
     assert setup == -1.25
@@ -104,6 +122,12 @@ def test_missing_clock():
     text = "".join(line + "\n" for line in case("slack_fast.txt").splitlines() if " osc hold " not in line)
     with pytest.raises(FlowError, match="fast osc hold"):
         worst_slacks([case("slack_slow.txt"), text])
+
+
+def test_missing_reset_clock():
+    text = "".join(line + "\n" for line in case("slack_slow.txt").splitlines() if " reset_n setup " not in line)
+    with pytest.raises(FlowError, match="slow reset_n setup"):
+        worst_slacks([text, case("slack_fast.txt")])
 
 
 def test_empty_reports():
@@ -133,3 +157,66 @@ def test_garbled_line(line):
 def test_same_slack_twice():
     with pytest.raises(FlowError):
         worst_slacks([case("slack_slow.txt"), case("slack_slow.txt")])
+
+
+# unclocked register pins and unconstrained endpoints
+
+def test_unchecked_known_answer():
+    # the slow corner has more unclocked pins, the fast one more unconstrained endpoints
+    assert most_unchecked([case("unchecked_slow.txt"), case("unchecked_fast.txt")]) == (13, 5)
+
+
+def test_unchecked_read_every_line():
+    values = read_unchecked(case("unchecked_slow.txt"))
+    assert values == {("slow", "unclocked_pins"): 13, ("slow", "unconstrained_endpoints"): 2}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unchecked_worst_corner_in_both_orders(order):
+    reports = [counts("slow", 0, 7), counts("fast", 3, 1)][::order]
+    assert most_unchecked(reports) == (3, 7)
+
+
+def test_unchecked_none():
+    assert most_unchecked([counts("slow", 0, 0), counts("fast", 0, 0)]) == (0, 0)
+
+
+def test_unchecked_missing_corner():
+    with pytest.raises(FlowError, match="fast"):
+        most_unchecked([case("unchecked_slow.txt")])
+
+
+def test_unchecked_missing_kind():
+    text = "unchecked fast unclocked_pins 0\n"
+    with pytest.raises(FlowError, match="fast unconstrained_endpoints"):
+        most_unchecked([case("unchecked_slow.txt"), text])
+
+
+def test_unchecked_empty():
+    with pytest.raises(FlowError):
+        most_unchecked([])
+    with pytest.raises(FlowError):
+        most_unchecked(["", ""])
+
+
+@pytest.mark.parametrize("line", [
+    "unchecked fast unclocked_pins",
+    "unchecked fast unclocked_pins 0 pins",
+    "unchecked fast unclocked_pins -1",
+    "unchecked fast unclocked_pins 1.5",
+    "unchecked fast unclocked_pins none",
+    "unchecked fast unclocked_pins \u00b2",
+    "unchecked typical unclocked_pins 0",
+    "unchecked fast unclocked 0",
+    "slack fast clk hold 0.2",
+    "Error: sta.tcl, 30 invalid command name",
+])
+def test_unchecked_garbled_line(line):
+    text = case("unchecked_fast.txt").replace("unchecked fast unclocked_pins 0", line)
+    with pytest.raises(FlowError):
+        most_unchecked([case("unchecked_slow.txt"), text])
+
+
+def test_unchecked_same_report_twice():
+    with pytest.raises(FlowError):
+        most_unchecked([case("unchecked_slow.txt"), case("unchecked_slow.txt")])
