@@ -40,8 +40,30 @@ misses now only delays its first valid by one cycle. The testbench has nine case
 
 **P and K were taken at two moments.** The segment sequencer took P at the first osc rise, the counter
 two or three clocks later, so a P written right after that rise split the two. Both now hold P and K
-in latches that follow the inputs while reset_n is low and close at its release. The flow reports
-these 13 latch pins as unclocked, which is expected, because reset_n is no clock.
+in latches that follow the inputs while reset_n is low and close at its release.
+
+**The P and K latches were not timed.** With reset_n only a data input, the flow reported the 13 latch
+enables as unclocked register pins and their D inputs as unconstrained endpoints, so nothing checked
+that P and K are steady when the latches close. reset_n is now a clock in flow/constraint.sdc,
+asynchronous to clk and osc, and the input delays of P and K ask for them to be steady from 80 ns
+before the release to 20 ns after it. The flow prints both counts, and the routed sequencer has 0 of
+each at the slow and fast corners (flow bench). Note that the clock tree builder skips reset_n,
+because the rst_n output buffer already sits on it, so the latch enables are buffered by the
+resizer instead. The testbench now moves P and K between the release and the first osc rise, which
+after a wake comes about 145 µs late. A segment sequencer that takes P at its first osc rise fails
+those cases (Icarus probe), and so does a counter that takes K on clk until it starts.
+
+**A counter on one clock edge wasted half the quantisation.** The period counter counted only rising
+clock edges, a 100 ns step. It now adds two for every rising edge and splits the edge at which a rise
+is detected between the two periods that meet there, using a falling-edge copy of the osc
+synchroniser to tell whether osc rose before or after the falling clock edge. The testbench counts
+both kinds of edge in its model and runs at 45, 50 and 55 ns of high time. A counter that drops the
+half step (after_fall held low) fails 84 of 5771 checks at 50/50, with counts one or two steps off
+(Icarus probe).
+
+**The bench printed its figures more than once.** With the log of each duty cycle copied to stderr,
+the sign-off read checks as 5771 to 17313. benches/sequencer.sh now copies the logs without their
+figure lines and prints the sums once.
 
 ## Integrator and loop bench
 
