@@ -8,7 +8,9 @@ import sys
 
 import numpy as np
 
-from . import errors, noise, oscillator, spice, stretch, transistor
+from benches import convert_measure
+
+from . import errors, noise, oscillator, plate, spice, stretch, transistor
 from .netlist import couplings, subckt_lines
 from .period import half_period
 
@@ -29,6 +31,7 @@ RAMP_OVERSHOOT = 0.1         # V past each threshold in the ramp deck
 # the first half of the ramp deck about 0.08 V. Its first half is made this much longer.
 RAMP_STARTUP = 10e-6
 PHASE_OF_NET = {"s_in": "signal", "s_ref": "reference"}
+READOUT_INPUT = 50e-3         # V, the thermopile of the readout deck
 
 
 def environment():
@@ -189,6 +192,11 @@ def simulate(env, cpu):
                                                   STOP_AT=transistor.STOP_AT, SWITCH_BITS="q1 q2",
                                                   STOP_BITS="q1 q3", TSTOP="4m"), folder, [])
     t_offset, t_signal = transistor.periods(os.path.join(folder, "readout_osc.txt"))
+    wave = spice.read_columns(os.path.join(folder, "readout_plate.txt"),
+                              ["time", "osc", "plate", "vg", "vint", "s_in", "s_cm", "dvdd"])
+    settled = plate.settling(wave, transistor.SWITCH_AT, transistor.STOP_AT, transistor.STEADY_FROM, READOUT_INPUT)
+    settled["tau_signal_convert"] = convert_tau(wave, transistor.SWITCH_AT, transistor.STOP_AT)
+    r_signal = 100e3 + caps["ron"]
 
     avdd = pump["osc_high"]
     parameters = oscillator.Parameters(
@@ -205,7 +213,11 @@ def simulate(env, cpu):
         leak_plate=caps["leak_plate"], leak_plate_slope=(caps["leak_plate_high"] - caps["leak_plate"]) / 0.05,
         leak_vg=caps["leak_vg"],
         c_vg=caps["cvg_network"] + caps["cvg_sampler"] + sum(caps[f"couple_{net}"] for net in phases),
-        vg_error_bottom=error_bottom, vg_error_top=error_top)
+        vg_error_bottom=error_bottom, vg_error_top=error_top,
+        plate_tau={"signal": settled["tau_signal"], "reference": settled["tau_vcm"], "offset": settled["tau_vcm"]},
+        plate_left={"signal": settled["start_signal"] - READOUT_INPUT, "reference": settled["start_vcm"],
+                    "offset": settled["start_vcm"]},
+        vg_share=plate.vg_share(settled["tau_signal"], r_signal, caps["cs"], caps["cplate_total"]))
     spectra = oscillator.Spectra(
         pump_frequency=pump_spectra[0]["frequency"], pump_sink=pump_spectra[0]["density"],
         pump_source=pump_spectra[1]["density"], vint_frequency=spectrum["frequency"],
@@ -213,8 +225,24 @@ def simulate(env, cpu):
         comparator_frequency=comparator_spectrum["frequency"], comparator_input=comparator_spectrum["density"])
     measured = {"caps": caps, "pump": pump, "comparator": comparator, "ramp": ramp, "loop": loop,
                 "comparator_slope_v_per_s": slope, "h_v": h, "delay_up_s": delay_up, "delay_down_s": delay_down,
-                "tau_integrator_vcm_s": taus[0], "tau_integrator_inp_s": taus[1]}
+                "tau_integrator_vcm_s": taus[0], "tau_integrator_inp_s": taus[1], "plate": settled}
     return parameters, spectra, measured, (t_offset, t_signal)
+
+
+def convert_tau(wave, switch_at, stop_at):
+    """The plate's time constant on the inp path by the convert bench's own fit, mean over the signal
+    halves of the readout deck. Each fit starts where the inp switch closes: that fit checks the
+    plate's first point against the step, and at the osc edge itself the kick is still on its way."""
+    time = wave["time"]
+    threshold = float(np.max(wave["dvdd"])) / 2
+    high, _ = plate.signal_halves(transistor.edges(time, wave["osc"], threshold, True),
+                                  transistor.edges(time, wave["osc"], threshold, False), switch_at, stop_at)
+    closed = transistor.edges(time, wave["s_in"], float(np.max(wave["s_in"])) / 2, True)
+    try:
+        return float(np.mean([convert_measure.settling_tau(time, wave["plate"], plate.first_after(closed, start),
+                                                           stop, READOUT_INPUT) for start, stop in high]))
+    except convert_measure.MeasureError as error:
+        raise spice.SimulationError(f"convert bench's settling fit: {error}") from None
 
 
 def cycles_for(cycle_time, scale, limit):
@@ -254,6 +282,14 @@ def choose_segment_periods(totals):
     return min(totals, key=lambda periods: (totals[periods], periods))
 
 
+def shortest_half(parameters):
+    """Shortest high half of a measurement, the plate on its source: the signal phase at the lowest
+    input, the reference or the offset phase."""
+    p = parameters
+    return min(oscillator.halves(p, phase, v)[0]
+               for phase, v in (("offset", 0.0), ("reference", p.v_ref), ("signal", float(oscillator.INPUTS[0]))))
+
+
 def evaluate(parameters, spectra, transistor_periods, cap_kind):
     """Every figure and table of the model at this corner."""
     p = parameters
@@ -289,7 +325,13 @@ def evaluate(parameters, spectra, transistor_periods, cap_kind):
         count = cycles_for(cycle_time, 1.0, duration)
         by_time[duration] = {name: value * 1e6 for name, value in
                              oscillator.worst_noise(p, spectra, periods, count)[0].items()}
+    shortest = shortest_half(p)
+    full_scale = oscillator.halves(p, "signal", p.v_ref)[0]
+    residual = errors.sampler_settling(oscillator.plate_start(p, "signal", p.v_ref), full_scale,
+                                       p.plate_tau["signal"]) * (1 + p.vg_share * p.c_vg / p.c_s)
     return {
+        "half_period_min": shortest, "half_period_taus": shortest / p.plate_tau["signal"],
+        "settling_residual": residual,
         "readings": readings, "deviation_ppm": deviation,
         "nonlinearity_ppm": oscillator.worst(deviation),
         "gain_offset_error_pct": oscillator.worst([(r - v) / p.v_ref * 100 for r, v in zip(readings, oscillator.INPUTS)]),
@@ -304,9 +346,10 @@ def evaluate(parameters, spectra, transistor_periods, cap_kind):
     }
 
 
-def report(env, parameters, measured, transistor_periods, result, cpu):
+def report(env, parameters, spectra, measured, transistor_periods, result, cpu):
     """Figures on stdout and model.json in the run folder."""
     terms = result["terms"]
+    settled = measured["plate"]
     figures = [
         ("nonlinearity_ppm", result["nonlinearity_ppm"]),
         ("noise_uv", terms["total"] * 1e6),
@@ -329,6 +372,26 @@ def report(env, parameters, measured, transistor_periods, result, cpu):
         ("coff_pf", parameters.q_offset / parameters.avdd * 1e12), ("cl_pf", parameters.c_load * 1e12),
         ("cplate_pf", (parameters.c_plate - parameters.c_s) * 1e12),
         ("ich_sink_na", parameters.i_sink * 1e9), ("ich_source_na", parameters.i_source * 1e9),
+        ("tau_signal_us", parameters.plate_tau["signal"] * 1e6),
+        ("tau_signal_convert_fit_us", settled["tau_signal_convert"] * 1e6),
+        ("tau_fit_ratio", parameters.plate_tau["signal"] / settled["tau_signal_convert"]),
+        ("tau_signal_over_rc", parameters.plate_tau["signal"]
+         / errors.sampler_time_constant(parameters.r_source, parameters.r_on, parameters.c_s, parameters.c_plate - parameters.c_s)),
+        ("tau_vcm_us", parameters.plate_tau["offset"] * 1e6),
+        ("half_period_min_us", result["half_period_min"] * 1e6),
+        ("half_period_taus", result["half_period_taus"]),
+        ("kick_rise_mv", settled["kick_rise"] * 1e3), ("kick_fall_mv", settled["kick_fall"] * 1e3),
+        ("kick_offset_mv", settled["kick_offset"] * 1e3),
+        ("kick_estimate_mv", plate.floating_kick(parameters.q_offset, parameters.c_vg, parameters.c_s,
+                                                 parameters.c_plate) * 1e3),
+        ("kick_left_mv", parameters.plate_left["signal"] * 1e3),
+        ("plate_start_vcm_mv", parameters.plate_left["offset"] * 1e3),
+        ("vg_share", parameters.vg_share),
+        ("settling_residual_uv", result["settling_residual"] * 1e6),
+        ("wrong_way_mv", settled["wrong_way"] * 1e3),
+        ("wrong_way_estimate_mv", plate.wrong_way_step(parameters.q_offset, parameters.c_vg, parameters.c_s,
+                                                       parameters.c_plate, parameters.c_int, parameters.c_load) * 1e3),
+        ("quantisation_step_ns", 1e9 / (parameters.clock * parameters.clock_edges)),
         ("h_mv", parameters.h * 1e3), ("delay_us", parameters.delay * 1e6), ("ron_kohm", parameters.r_on / 1e3),
         ("tau_integrator_ns", parameters.tau_integrator * 1e9),
         ("cvg_pf", parameters.c_vg * 1e12),
@@ -341,12 +404,14 @@ def report(env, parameters, measured, transistor_periods, result, cpu):
 
     document = {
         "generated_by": "python3 -m model.bench (signoff command bench model)",
-        "corner": env["SIGNOFF_CORNER"],
+        "corner": env["SIGNOFF_CORNER"], "cap_corner": os.environ.get("SIGNOFF_CAP", "typ"),
         "parameters": {key: value for key, value in vars(parameters).items()},
+        "spectra": {key: [float(x) for x in value] for key, value in vars(spectra).items()},
         "measured": measured,
         "segment_periods": result["periods"], "cycles": result["cycles"],
         "slowest_period_s": result["slowest_period"], "slowest_period_budget_s": SLOWEST_PERIOD,
         "measurement_s": result["measurement_time"], "measurement_slowest_s": result["measurement_time_slowest"],
+        "half_period_min_s": result["half_period_min"], "half_period_taus": result["half_period_taus"],
         "noise_uv": {name: value * 1e6 for name, value in terms.items()},
         "noise_worst_input_v": result["worst_input"],
         "noise_per_phase_uv": {name: value * 1e6 / math.sqrt(2) for name, value in terms.items()},
@@ -378,7 +443,7 @@ def main():
         if cap_kind not in CAP_FACTOR:
             raise spice.SimulationError(f"unknown capacitor corner {cap_kind}")
         result = evaluate(parameters, spectra, transistor_periods, cap_kind)
-        report(env, parameters, measured, transistor_periods, result, cpu)
+        report(env, parameters, spectra, measured, transistor_periods, result, cpu)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"error: {error}")
         sys.exit(1)

@@ -194,14 +194,25 @@ def pump_excess(frequency, density, kappa, i_charge, cycle, weights, cycle_time,
     return sequence_variance(frequency, excess, items, cycle_time, cycles, "rectangle", f_split)
 
 
-def quantisation(clock, cycle, weights, periods, cycles):
+def count_step_variance(clock, edges=2, duty=0.5):
+    """Variance of one boundary's count error. Counting both edges splits each clock period into steps
+    of duty*T and (1 - duty)*T; a boundary falls into each with its share of T and is then uniform
+    over it, which gives (d^3 + (1 - d)^3)*T^2/12, a quarter of T^2/12 at 50% and 3% more at 45/55."""
+    if edges == 1:
+        return 1 / (12 * clock ** 2)
+    if edges != 2 or not 0 < duty < 1:
+        raise ValueError(f"a count on {edges} edges with a duty cycle of {duty}")
+    return (duty ** 3 + (1 - duty) ** 3) / (12 * clock ** 2)
+
+
+def quantisation(clock, cycle, weights, periods, cycles, edges=2, duty=0.5):
     """Quantisation of the clock count, as the variance of dL.
 
-    Every segment boundary is counted with an error uniform over one clock period, Tclk^2/12, and a
-    boundary shared by two phases counts in both, so it weighs c(before) - c(after). Boundaries
-    inside a phase (signal to signal, offset to offset) cancel."""
+    Every segment boundary is counted with an error uniform over one count step, and a boundary
+    shared by two phases counts in both, so it weighs c(before) - c(after). Boundaries inside a
+    phase (signal to signal, offset to offset) cancel."""
     _, w = boundary_weights(cycle, weights, periods)
-    return cycles * float(np.sum(w ** 2)) / (12 * clock ** 2)
+    return cycles * float(np.sum(w ** 2)) * count_step_variance(clock, edges, duty)
 
 
 def kappa(frequency, density, i_charge, band=(1e3, 10e3)):

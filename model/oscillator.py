@@ -39,11 +39,17 @@ class Parameters:
     c_vg: float = 0.0           # everything on vg, Cint, Coff and Cs included
     vg_error_bottom: float = 0.0  # vg - vcm as vint falls through the lower threshold
     vg_error_top: float = 0.0   # and as it rises through the upper one
+    # the plate in the running loop, by the path that a phase's high half uses (offset is vcm)
+    plate_tau: dict = field(default_factory=dict)
+    plate_left: dict = field(default_factory=dict)   # what the kick leaves at the edge, see plate_start
+    vg_share: float = 0.0       # vg's share of the plate's distance on the inp path
     r_source: float = 100e3
     r_reference: float = 1e3
     r_vcm: float = 1e3
     v_ref: float = 50e-3
     clock: float = 10e6
+    clock_edges: int = 2        # the counter counts both edges
+    clock_duty: float = 0.45    # worst of 50 +- 5%
 
     @property
     def i_charge(self):
@@ -55,23 +61,36 @@ def source_resistance(parameters, phase):
             "offset": parameters.r_vcm}[phase]
 
 
+def plate_start(parameters, phase, step):
+    """Distance the plate still has to settle, extrapolated back to the osc edge, in the direction of
+    the step. On the 100 kOhm path it is the step plus what the kick leaves once vg has recovered. On
+    the 1 kOhm paths the step settles within the switching (R*Cs is about 35 ns), so only vg's
+    recovery is left, whatever the step."""
+    left = parameters.plate_left[phase]
+    return step + left if phase == "signal" else left
+
+
 def half_charges(parameters, phase, v, t_guess):
-    """Charge of the high and the low half for input v in phase, every error applied at t_guess."""
+    """Charge of the high and the low half for input v in phase, every error applied at t_guess.
+    The high half runs on the phase's own path, the low half on vcm."""
     p = parameters
+    if set(p.plate_tau) != set(PHASES) or set(p.plate_left) != set(PHASES):
+        raise ValueError("the plate's time constants and starts are needed for every phase")
     step = 0.0 if phase == "offset" else v
-    tau_in = errors.sampler_time_constant(source_resistance(p, phase), p.r_on, p.c_s, p.c_plate - p.c_s)
-    tau_cm = errors.sampler_time_constant(p.r_vcm, p.r_on, p.c_s, p.c_plate - p.c_s)
     q_couple = errors.coupling_charge(p.couplings.get(phase, 0.0), p.avdd)
     q_vg = errors.virtual_ground_charge(p.c_vg, p.vg_error_bottom, p.vg_error_top)
 
     result = []
-    for tau_s in (tau_in, tau_cm):
-        plate = step
-        plate -= errors.sampler_settling(step, t_guess, tau_s)
+    for path in (phase, "offset"):
+        tau_s = p.plate_tau[path]
+        left = errors.sampler_settling(plate_start(p, path, step), t_guess, tau_s)
+        plate = step - left
         plate += errors.charge_injection(step, p.c_gate_n, p.c_gate_p, p.c_s, p.c_plate - p.c_s, t_guess, tau_s)
         if step:
             plate += errors.leakage_plate(p.leak_plate_slope * step, source_resistance(p, phase), p.r_on)
         q_plate = p.c_s * plate + errors.voltage_coefficient_charge(p.c_s, p.cs_coefficient, step)
+        if path == "signal":
+            q_plate -= p.vg_share * p.c_vg * left
         delta_v = (p.q_offset + q_plate) / p.c_int
         q_lost = p.c_int * errors.integrator_settling(delta_v, t_guess, p.tau_integrator, p.slew_rate)
         result.append(p.q_offset + q_plate + q_couple + q_vg - q_lost)
@@ -154,7 +173,7 @@ def noise_terms(parameters, spectra, periods, cycles, v, weights=None):
                                           weights, cycle_time, cycles, True, f_split)
         + noise.pump_excess(spectra.pump_frequency, spectra.pump_source, kappa_source, p.i_source, cycle,
                             weights, cycle_time, cycles, False, f_split),
-        "quantisation": noise.quantisation(p.clock, cycle, weights, periods, cycles),
+        "quantisation": noise.quantisation(p.clock, cycle, weights, periods, cycles, p.clock_edges, p.clock_duty),
     }
     terms = {name: noise.to_input(variance, p.i_charge, p.c_s, periods, cycles) for name, variance in variances.items()}
     terms["total"] = math.sqrt(sum(value ** 2 for value in terms.values()))

@@ -21,12 +21,14 @@ OPTIONS = [
 def scaled(parameters, spectra, capacitance=1, pump_noise=1.0, current=1, clock=1):
     """Parameters and spectra with Cs and Cint (and with them the plate and vg) scaled by capacitance,
     Ich by current and the count clock by clock. The charge current's noise density scales with
-    the current, as shot noise does, and by pump_noise on top. Coff, CL, the OTA and the comparator
-    stay as built."""
+    the current, as shot noise does, and by pump_noise on top. The plate's time constants follow
+    Cs + Cp. Coff, CL, the OTA and the comparator stay as built."""
     p = parameters
     grown = (capacitance - 1) * (p.c_s + p.c_int)
+    c_plate = p.c_plate + (capacitance - 1) * p.c_s
     p = dataclasses.replace(
-        p, c_s=p.c_s * capacitance, c_plate=p.c_plate + (capacitance - 1) * p.c_s,
+        p, c_s=p.c_s * capacitance, c_plate=c_plate,
+        plate_tau={key: value * c_plate / p.c_plate for key, value in p.plate_tau.items()},
         c_int=p.c_int * capacitance, c_vg=p.c_vg + grown,
         i_sink=p.i_sink * current, i_source=p.i_source * current, clock=p.clock * clock)
     density = pump_noise * current

@@ -21,7 +21,8 @@ def plain(**changes):
     """Round numbers, equal currents and no error term but the ones a test sets."""
     values = dict(avdd=3.3, temperature=300.0, c_s=20e-12, c_plate=20e-12, c_int=6e-12, q_offset=1.98e-12,
                   c_load=64e-12, i_sink=50e-9, i_source=50e-9, h=0.04, delay=1e-6, r_on=600.0,
-                  tau_integrator=1e-9, slew_rate=1e9, r_source=1.0, r_reference=1.0, r_vcm=1.0)
+                  tau_integrator=1e-9, slew_rate=1e9, r_source=1.0, r_reference=1.0, r_vcm=1.0,
+                  plate_tau=dict.fromkeys(oscillator.PHASES, 1e-12), plate_left=dict.fromkeys(oscillator.PHASES, 0.0))
     values.update(changes)
     return oscillator.Parameters(**values)
 

@@ -14,7 +14,8 @@ def plain():
     return oscillator.Parameters(
         avdd=3.3, temperature=300.0, c_s=20e-12, c_plate=20.1e-12, c_int=6e-12, q_offset=1.98e-12,
         c_load=64e-12, i_sink=50e-9, i_source=50e-9, h=0.04, delay=1e-6, r_on=600.0, tau_integrator=1e-9,
-        slew_rate=1e9, c_vg=27e-12)
+        slew_rate=1e9, c_vg=27e-12, plate_tau={"signal": 2.5e-6, "reference": 0.6e-6, "offset": 0.6e-6},
+        plate_left={"signal": 25e-3, "reference": 5e-3, "offset": 5e-3})
 
 
 def flat_spectra():

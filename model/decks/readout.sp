@@ -1,4 +1,4 @@
-Model period check: the whole readout from power-up, offset periods, then the signal at 50 mV
+Model period check and plate settling: the whole readout from power-up, offset periods, then the signal at 50 mV
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/integrator.sp
@@ -53,12 +53,18 @@ xdut avdd 0 dvdd iref vcm inp refp sel_ref sel_x rst_n osc readout
 .tran 0.2u @TSTOP@
 .control
 stop when v(stop_a) > 0.5
-save osc sel_x dvdd stop_a
+save osc sel_x dvdd stop_a xdut.xsampler.plate xdut.vg xdut.vint xdut.s_in xdut.s_cm vcm_src
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata @DIR@/readout_osc.txt osc sel_x dvdd
+let plate = v(xdut.xsampler.plate) - v(vcm_src)
+let vg = v(xdut.vg) - v(vcm_src)
+let vint = v(xdut.vint)
+let s_in = v(xdut.s_in)
+let s_cm = v(xdut.s_cm)
+wrdata @DIR@/readout_plate.txt osc plate vg vint s_in s_cm dvdd
 quit 0
 .endc
 .end
