@@ -50,6 +50,15 @@ $(BENCHES): rtl extracted
 model: rtl extracted
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 
+# the scan of the second charge budget, from the model runs of the three corners (make model at each)
+# and today's start-up at each corner and at the fast crossing (signoff sim ... startup --out
+# build/startup/CORNER, and --corner ff_hot --at vdd=3.0 --out build/startup/crossing)
+.PHONY: scan
+SCAN_CORNERS := tt ss_cold ff_hot
+scan:
+	python3 -m model.scan $(foreach corner,$(SCAN_CORNERS),build/model/$(corner)/spec/model/$(corner)/model.json) \
+		--startup $(foreach case,$(SCAN_CORNERS) crossing,$(case)=build/startup/$(case)/spec/values.csv)
+
 # the sequencer's Icarus testbench and reset test, and its OpenROAD flow, each built in its own run folder
 .PHONY: sequencer flow
 sequencer flow:

@@ -13,7 +13,7 @@ run of the whole readout that checks the model's period.
 | `comparator.sp` | thresholds on a ramp at the integrator's own rate and at half of it, which give h and the delay, and the input noise from .noise |
 | `ramp.sp` | vg against vcm where vint crosses each threshold, with the pump ramping vint through the integrator and a PWL in place of the comparator |
 | `loop.sp` | vint's response to a dump, against an ideal integrator, and the OTA's share of vint's .noise, with the plate on vcm and on inp |
-| `readout.sp` | the whole readout from power-up: three offset periods, then three periods of the signal at 50 mV |
+| `readout.sp` | the whole readout from power-up: three offset periods, then three periods of the signal at 50 mV, with the plate, vg and vint of every edge (`plate.py`) |
 
 Every half period is `t_half = (Coff*avdd + Cs*V + Cint*2h + C_vg*(e_bottom - e_top))/Ich + td`,
 with the error terms of `errors.py` added to its charge. The last term is the virtual-ground error.
@@ -26,6 +26,38 @@ the ratio cancels it, but the period check needs it. The converted value is
 through the segment sequence (offset, reference, signal, signal, reference, offset), and the noise
 figures are estimates built from .noise, kT/C and quantisation.
 
+## The plate in the running loop
+
+The plate's settling is taken from the readout deck, not from (Rsource + Ron)(Cs + Cp). At each osc
+edge Coff·avdd lands on vg while the plate floats in the break-before-make gap, so the plate jumps
+with vg (the kick, +258 and −288 mV at tt). Once the switch closes, the OTA pulls vg back within
+about a microsecond and the plate follows it through Cs, because 100 kΩ cannot hold it. What is left
+is a single exponential toward the source, fitted on each signal half from 30% down to 2% of its
+largest distance after it last changes sign. At tt it settles with τs = 2.55 µs from 78 mV at the
+edge, so the kick leaves 28 mV on top of the 50 mV step and not its full 258 mV. τs is 1.26 times
+(Rsource + Ron)(Cs + Cp), because vg carries a share g of the plate's distance while the OTA follows the
+plate's current: τs = R·(Cs + Cp + g·Cs). The crossing then misses (Cs + g·C_vg)·u of charge, where u
+is the plate's distance at the crossing. The bench prints τs by its own fit and by the convert
+bench's fit of the same halves (`tau_fit_ratio`), and the kick against its estimate from the
+capacitances (`kick_estimate_mv`).
+
+On the 1 kΩ paths (vcm, and refp, which has the same source and switch) the step settles within the
+switching, since R·Cs is about 35 ns. What the fit finds there (0.6 to 0.7 µs from about 10 mV) is
+vg's recovery seen through the switch. The offset phase never moves the plate, and its kick
+(about 210 mV at tt) comes and goes with vg.
+
+| Term | Starts from | Time constant |
+|---|---|---|
+| signal phase, plate on inp | the step plus what the kick leaves | τs fitted on inp |
+| reference phase, plate on refp | what vg's recovery leaves | fitted on vcm |
+| every low half and the offset phase, plate on vcm | what vg's recovery leaves | fitted on vcm |
+
+## Count quantisation
+
+The counter counts both edges of the 10 MHz clock, so the count step is 50 ns. A boundary falls in a
+step of d·T or (1 − d)·T with a chance equal to its length, so its error variance is
+(d³ + (1 − d)³)·T²/12. That is T²/48 at a 50% duty cycle and 3% more at 45/55, which the model takes.
+
 ## Segment length and cycle count
 
 The model chooses P, the periods a segment, and K, the cycles a measurement. K is the largest that
@@ -35,7 +67,8 @@ with every MIM at wcs, avdd at 3.6 V and the charge current 5% low, and fails wh
 longer than 165 us (it gives 159 to 162 us at the three corners). P is then the one of 1 to 16 with
 the lowest noise at the worse end of the input range, the smaller P on a tie. Because K comes from a
 fixed period and not from the corner, every corner evaluates the same table of P and K, and at tt,
-ss_cold and ff_hot the model picks P = 10 and K = 10 (P = 9 and P = 11 come within 0.7%). The
+ss_cold and ff_hot the model picks P = 5 and K = 20 (P = 4 comes within 0.8%). K·P·6 periods of
+165 µs nearly fill 100 ms only at some P, which makes the table jagged. The
 convert bench runs P = 2 for its own short measurement, which does not change this choice.
 
 ## model.json
@@ -44,9 +77,11 @@ The bench writes `model.json` into its run folder.
 
 | Key | Content |
 |---|---|
-| `corner`, `generated_by` | where and by what it was made |
+| `corner`, `cap_corner`, `generated_by` | where and by what it was made |
 | `parameters` | every parameter of the model, SI units |
-| `measured` | the raw results of each deck, with the comparator's ramp rate, h, the two delays and the integrator's time constants |
+| `spectra` | the pump, OTA and comparator noise densities that the noise terms integrate |
+| `measured` | the raw results of each deck, with the comparator's ramp rate, h, the two delays, the integrator's time constants and the plate's fits (`plate`) |
+| `half_period_min_s`, `half_period_taus` | the shortest high half of a measurement, and in plate time constants |
 | `segment_periods`, `cycles` | P and K as chosen |
 | `slowest_period_s`, `slowest_period_budget_s` | the slowest corner's mean period as estimated here, and the 165 us that K is sized for |
 | `measurement_s`, `measurement_slowest_s` | length of one measurement here, and at the slowest corner's estimated periods |
