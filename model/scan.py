@@ -32,7 +32,7 @@ GRID = {
     "cint": [0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9, 1.0],
     "h": [0.75, 0.8, 0.9, 1.0],
     "cs": [round(x, 2) for x in np.arange(1.0, 1.81, 0.1)],
-    "pump_area": [1.0, 2.0],
+    "pump_area": [1.0],
 }
 
 
@@ -255,9 +255,10 @@ def binding(found):
     return min(room, key=room.get)
 
 
-def scan(corners, ready, grid=GRID, periods_first=6, keep=8, log=None):
+def scan(corners, ready, grid=None, periods_first=6, keep=8, log=None):
     """Best points under every bound with t_ready of each case in ready: every grid point is bounded, the
     feasible ones ranked at P = periods_first, and the best few swept over P at every corner."""
+    grid = grid or GRID
     feasible = []
     for values in itertools.product(*grid.values()):
         point = Point(**dict(zip(grid.keys(), values)))
@@ -392,6 +393,8 @@ def main(argv=None):
                         help="today's start-up in periods at tt, ss_cold, ff_hot and the crossing, as CASE=PERIODS "
                              "or CASE=values.csv of a startup run")
     parser.add_argument("--keep", type=int, default=8, help="best points swept over P and printed")
+    parser.add_argument("--pump-area", type=float, nargs="+", default=GRID["pump_area"],
+                        help="factors on the pump devices' W*L to scan; larger gates slow the pump's references")
     arguments = parser.parse_args(argv)
     try:
         corners = [load(path) for path in arguments.models]
@@ -405,7 +408,7 @@ def main(argv=None):
         print("t_ready today: " + ", ".join(f"{case} {value * 1e6:.1f} us" for case, value in today.items()))
         chosen = None
         for label, ready in (("references as today", today), (f"references within {READY_FAST * 1e6:g} us", fast)):
-            best = scan(corners, ready, keep=arguments.keep, log=print)
+            best = scan(corners, ready, dict(GRID, pump_area=arguments.pump_area), keep=arguments.keep, log=print)
             if best:
                 print_table(f"best points, {label}", best)
                 if chosen is None or best[0]["worst"] < chosen[0]["worst"]:

@@ -222,3 +222,96 @@ analysis, so each deck prints its result right after computing it. A `save` list
 "no data saved", so the decks add `save all` first. The loop deck's slew transient stopped at node
 iref at ss_cold, so the slew rate is estimated as half the OTA's supply current over the vint load;
 the settling term it feeds is negligible by many orders of magnitude either way.
+
+**The plate's time constant was 20% short in the model.** The model took τs = (Rsource + Ron)(Cs + Cp),
+2.03 µs at tt, where the convert bench fits 2.55 µs on the plate. The plate settles against vg, and vg
+is not held still while it does: the OTA needs an input to follow the plate's current, so vg carries a
+share g of the plate's distance and τs = R·(Cs + Cp + g·Cs). The readout deck now writes the plate, vg
+and vint, and the model fits τs on its signal halves. The same halves through the convert bench's own
+fit give the same value to 1e-5 (`tau_fit_ratio`), and both match the convert bench's 2.55, 2.72 and
+2.39 µs. The crossing also misses g·C_vg·u on top of Cs·u, since vg is still off by g·u.
+
+| Corner | τs fitted (µs) | over RC | g | kick at a rising and falling edge (mV) | from capacitances (mV) | kick left at the edge (mV) | wrong-way step of vint (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.546 | 1.256 | 0.26 | +258, −288 | 289 | 28.4 | 24.0 |
+| ss_cold | 2.717 | 1.218 | 0.22 | +237, −263 | 263 | 25.1 | 21.8 |
+| ff_hot | 2.386 | 1.307 | 0.31 | +279, −311 | 315 | 30.9 | 26.0 |
+
+**The plate's kick mostly comes back.** At each osc edge Coff·avdd lands on vg while the plate floats
+in the break-before-make gap, and the plate jumps with vg by the amounts above. Once the switch closes,
+the OTA pulls vg back within about a microsecond, and the plate follows it back through Cs, because
+100 kΩ cannot hold it. Only what the source draws during vg's excursion stays, so the tail toward the
+input starts from the step plus 28 mV at tt and not from the 258 mV kick. The settling term now starts
+there, in the signal phase with the fitted τs. On the 1 kΩ paths the step is gone within the switching
+and the fit (0.62 to 0.70 µs) sees vg's recovery, which leaves nothing at the crossing. At 12.4 τs the
+residual at full scale is about 0.3 µV and the nonlinearity stays under 0.4 ppm, not the 10 ppm that a
+start at the whole kick gives.
+
+**Both clock edges.** With the counter on both edges the count step is 50 ns, and the model takes the
+45/55 duty cycle (3% more quantisation variance than 50/50). Shorter steps move the best segment length
+from P = 10 to P = 5 (K = 20). Model bench, schematic with the drawn OTA and comparator, commit of this
+change against 40c157b:
+
+| Corner | before: total (quantisation, flicker) µV | after: total (quantisation, flicker) µV |
+|---|---|---|
+| tt | 3.73 (1.82, 1.51) | 3.27 (1.31, 0.95) |
+| ss_cold | 3.31 (1.65, 1.41) | 2.86 (1.18, 0.85) |
+| ff_hot | 4.23 (2.03, 1.60) | 3.76 (1.46, 1.07) |
+
+Periods agree with the transistors to 0.10 to 0.15% as before.
+
+**The nonlinearity row was not measured.** With the plate settling for 19 to 21 τs the model's
+nonlinearity is 1e-4 to 7e-4 ppm, which signoff takes for a figure in the wrong unit. The model bench
+now declares `nonlinearity_ppm` as printed.
+
+### Second charge budget
+
+`make scan` (`python3 -m model.scan` on the three corners' model.json and today's start-up runs) scales
+the signed-off parameters lever by lever: Coff, Cint (with the OTA's vint noise times (β0/β)² and its
+response time times β0/β), the hysteresis, Cs with Ich and the pump's widths, and the pump devices' W·L.
+Each point must hold at every corner:
+
+| Bound | How it is checked |
+|---|---|
+| sampler settling | shortest high half ≥ 12 τs with 3% margin, at ss_cold and at ff, 3.0 V, 85 C, bcs (ff_hot's parameters at 3.0 V), τs following Cs + Cp |
+| swing | h + (Coff·3.6 V + Cs·50 mV)/Cint + the wrong-way step at 3.6 V ≤ 0.75 V at ss_cold |
+| hysteresis | 2h ≥ 1.25 times the wrong-way step, and the model's h ≥ 30 mV, at every corner |
+| start-up | 1 + t_ready/Toff ≤ 2.5 at every corner and the crossing |
+| measurement | K from the slowest case (every MIM at wcs, 3.6 V, Ich 5% low), K ≤ 255, P 1 to 16 |
+| κ | ≤ 0.3; the OTA's tail and gm stay as they are |
+
+Today's t_ready comes from the startup bench, the worst of its cases and supply pairings: 2.38 periods
+at tt (146 µs), 2.41 at ss_cold (150 µs), 2.35 at ff_hot (140 µs) and 2.30 at the crossing (118 µs).
+With the references as today, Toff cannot fall below about 100 µs and the best point reaches 3.37 µV at
+ff_hot. The budget therefore needs references that have the loop running within 100 µs of iref at
+every corner and the crossing. With that the chosen point is:
+
+| Size | Today | Chosen |
+|---|---|---|
+| Coff | 0.60 pF | 0.51 pF (× 0.85) |
+| Cint | 6.00 pF | 4.50 pF (× 0.75) |
+| Cs | 20.0 pF | 22.0 pF (× 1.1) |
+| Ich | 50.5 nA | 55.5 nA (× 1.1, pump widths with it) |
+| h (model, tt) | 43.8 mV | 39.4 mV (× 0.9) |
+| CL | 64 pF | 64 pF |
+| P, K | 5, 20 | 7, 18 |
+| t_ready | 118 to 150 µs | ≤ 100 µs at every corner and the crossing |
+
+CL stays because it holds the crossover at β = 0.8 in reset, which Cint does not move. The budget for
+the slowest mean period (`SLOWEST_PERIOD`) becomes 132 µs at this point, from an estimate of 129.2 µs.
+It stays 165 µs in the bench until the circuit is resized, because today's slowest case is 162 µs.
+
+| Corner | kT/C | OTA | comparator | pump white | pump flicker | quantisation | total (µV) | shortest half (τs) | Toff (µs) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.68 | 0.91 | 0.73 | 0.96 | 0.83 | 0.98 | 2.60 | 13.7 | 79.5 |
+| ss_cold | 1.48 | 0.78 | 0.62 | 0.84 | 0.74 | 0.89 | 2.28 | 12.95 | 80.0 |
+| ff_hot | 1.94 | 1.08 | 0.87 | 1.09 | 0.92 | 1.10 | 2.99 | 14.3 | 77.7 |
+
+The binding bound is settling at the crossing, 12.42 τs against the 12.36 asked (Toff is 67.8 µs there),
+with start-up at the crossing close behind (2.47 periods at t_ready = 100 µs, 2.5 allowed) and the swing
+at 0.711 of its 0.75 V. The nonlinearity stays under 0.4 ppm, and a measurement lasts 77 to 83 ms at the
+corners and 99.8 ms at the slowest case. These are model figures from the runs above, not a simulation of
+the resized circuit. Doubling the pump devices' W·L at the same W/L (`--pump-area 1 2`) gives 2.94 µV at
+ff_hot (P = 9, K = 14), but its larger gates slow the pump's references, which the 100 µs of t_ready
+cannot spare, so the chosen point keeps the pump devices. A settling margin of 5% instead of 3% moves
+the best point to 3.06 µV at ff_hot.

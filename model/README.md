@@ -94,3 +94,20 @@ The bench writes `model.json` into its run folder.
 | `model_period_s` | the model's signal period at each of the 53 inputs |
 | `transistor_period_s`, `model_period_check_s`, `period_error_pct` | offset and 50 mV periods of the transistor run and of the model, and their difference |
 | `cpu_s` | CPU seconds of each deck |
+
+## Scan of the second charge budget
+
+`python3 -m model.scan` (`make scan`) reads the model.json of tt, ss_cold and ff_hot and today's
+start-up in periods at each corner and at the ff, 3.0 V, 85 C, bcs crossing, each as a number or as the
+values.csv of a startup run. It scales the corners' parameters by factors on Coff, Cint, h, Cs with Ich,
+and the pump devices' W·L (`--pump-area`), rejects every point that breaks a bound at any corner, and
+sweeps P for the best few. It does this twice, once with t_ready as today (from the start-up periods,
+1 + t_ready/Toff) and once with t_ready held to 100 µs, prints a table of the best points of each with
+the bound that binds, and prints the figures of the best point overall as `name = number`, with
+`slowest_period_budget_us` as the `SLOWEST_PERIOD` that the point needs. The bounds and the chosen
+point are described in the design notes, section Model. The start-up runs are made at each of the
+three corners and at the crossing, for example:
+
+    signoff sim signoff/readout.toml startup --corner tt --out build/startup/tt -j 1
+    signoff sim signoff/readout.toml startup --corner ff_hot --at vdd=3.0 --out build/startup/crossing -j 1
+    make scan
