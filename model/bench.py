@@ -20,8 +20,8 @@ SEGMENT_PERIODS = range(1, 17)   # legal P of the sequencer
 CYCLES_MAX = 255                 # legal K
 # P and K are sized for this mean period of a full-scale cycle at the slowest corner, so that every
 # corner picks them from the same table. The bench fails when its own estimate of that period is
-# longer (it gives 159 to 162 us at the three corners).
-SLOWEST_PERIOD = 165e-6
+# longer (the scan of the second charge budget estimated 129 us).
+SLOWEST_PERIOD = 132e-6
 MEASUREMENT_TIMES = (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0)
 CAP_FACTOR = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}   # the kit's cap_cmim corners
 SLOWEST_CURRENT_MARGIN = 1.05
@@ -105,14 +105,17 @@ def ramp_schedule(i_sink, i_source, c_int, q_offset, v_up, v_down, vcm=1.2, rele
     """Deck values of the ramp deck: a sink half from the reset, a source half and a sink half, each
     running overshoot past the threshold that would end it, so that vint falls through v_down in
     the second half and rises through v_up in the third, a whole half after the dump that began it.
-    The first half is startup longer."""
+    The first half is startup longer. A pump that is at full current at once takes vint that much
+    further in it, so the later halves run on by the same distance, and the crossings keep a whole
+    overshoot of margin either way."""
     jump = q_offset / c_int
     sink, source = i_sink / c_int, i_source / c_int
     if min(jump, sink, source) <= 0 or v_up <= v_down:
         raise spice.SimulationError("the ramp deck needs positive currents, dump and hysteresis")
     first = release + startup + (v_up + overshoot - (vcm - jump)) / sink
-    second = first + (v_up + overshoot + jump - (v_down - overshoot)) / source
-    stop = second + (v_up + overshoot - (v_down - overshoot - jump)) / sink
+    excess = startup * sink
+    second = first + (v_up + overshoot + excess + jump - (v_down - overshoot)) / source
+    stop = second + (v_up + overshoot + excess - (v_down - overshoot - jump)) / sink
     edge = 20e-9
     cmp = [(0.0, 0), (first, 0), (first + edge, 1), (second, 1), (second + edge, 0), (stop, 0)]
     return {"RELEASE": f"{release:.9g}", "RELEASE_END": f"{release + edge:.9g}",

@@ -96,12 +96,12 @@ xmn_ok    ok_n     iref     avss   avss sg13_hv_nmos w=10u  l=10u  ng=10  $ 10 u
 xmp_weak  ok_n     avss     avdd   avdd sg13_hv_pmos w=0.5u l=200u ng=1   $ about 0.23 uA, no bias needed
 
 * bias_ok delay
-* bias_ok rises about 140 us after iref, once the OTA has pulled vint to vcm and the pump
+* bias_ok rises about 95 us after iref, once the OTA has pulled vint to vcm and the pump
 * references are within 1 mV (about 0.5% of Ich) at every corner, so that the first osc edge
 * after reset is a true crossing. The pump gate filter then holds that value.
 xmp_dly   dly      pu       avdd   avdd sg13_hv_pmos w=1u   l=10u  ng=1   $ 50 nA copy charges the delay cap
 xmn_dclr  dly      ok_n     avss   avss sg13_hv_nmos w=1u   l=0.5u ng=1   $ clears the delay while iref is absent
-xc_dly    dly      avss     cap_cmim w=57u l=57u                          $ 4.9 pF, 50 nA to mid-rail in about 140 us
+xc_dly    dly      avss     cap_cmim w=47u l=47u                          $ 3.3 pF, 50 nA to mid-rail in about 95 us
 xmp_ok2   ok_2     dly      avdd   avdd sg13_hv_pmos w=1u   l=4u   ng=1   $ long, dly ramps slowly
 xmn_ok2   ok_2     dly      avss   avss sg13_hv_nmos w=0.5u l=4u   ng=1   $ long, dly ramps slowly
 xmp_ok3   bias_ok  ok_2     avdd   avdd sg13_hv_pmos w=2u   l=0.5u ng=1   $ drives the switch driver input

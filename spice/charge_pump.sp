@@ -13,14 +13,14 @@ xmp_inv2  osc_hv osc_b    avdd   avdd sg13_hv_pmos w=4u   l=0.5u ng=2  $ a few n
 xmn_inv2  osc_hv osc_b    avss   avss sg13_hv_nmos w=2u   l=0.5u ng=1  $ a few ns into Coff and the shifter
 
 * source
-xmp_src   n_src  vbp_pump avdd   avdd sg13_hv_pmos w=4.8u l=210u ng=1  $ W*L 1008 um2 for flicker, gm/Id near 4.5 for white noise
+xmp_src   n_src  vbp_pump avdd   avdd sg13_hv_pmos w=5.28u l=210u ng=1 $ 1.1x its 50 nA reference for 55 nA with Cs, W*L 1109 um2 for flicker
 xmp_srcc  src    vcp_pump n_src  avdd sg13_hv_pmos w=4u   l=10u  ng=1  $ cascode
 xc_src    avdd   n_src    avdd   avdd sg13_hv_pmos w=20u  l=10u  ng=1  $ about 1 pF, see below
 
 * sink
 xmn_snkc  snk    vcn_pump n_snk  avss sg13_hv_nmos w=2u   l=10u  ng=1  $ cascode
 xc_snk    avss   n_snk    avss   avss sg13_hv_nmos w=20u  l=10u  ng=1  $ about 1 pF, see below
-xmn_snk   n_snk  vbn_pump avss   avss sg13_hv_nmos w=2.6u l=385u ng=1  $ W*L 1001 um2 for flicker, gm/Id near 4.5 for white noise
+xmn_snk   n_snk  vbn_pump avss   avss sg13_hv_nmos w=2.86u l=385u ng=1 $ 1.1x its 50 nA reference for 55 nA with Cs, W*L 1101 um2 for flicker
 
 * The nodes between the long devices and their cascodes float while the pump gates are still
 * at their rails at start-up. When the 1000 um2 channel then forms, its quasi-static drain

@@ -61,7 +61,8 @@ def test_ramp_schedule_of_hand_numbers():
     assert (values["V_UP"], values["V_DOWN"]) == ("1.25", "1.15")
     late = ramp_schedule(50e-9, 50e-9, 6e-12, 1.8e-12, 1.25, 1.15, overshoot=0.05, startup=10e-6)
     assert float(late["AFTER_FIRST"]) == pytest.approx(98e-6)
-    assert float(late["TSTOP"]) - float(late["AFTER_FIRST"]) == pytest.approx(120e-6)
+    # 10 us at 8.333 mV/us can take vint 83 mV further, so each later half runs 10 us longer
+    assert float(late["TSTOP"]) - float(late["AFTER_FIRST"]) == pytest.approx(140e-6)
     # a slower source stretches only the second half
     slow = ramp_schedule(50e-9, 25e-9, 6e-12, 1.8e-12, 1.25, 1.15, overshoot=0.05, startup=0.0)
     assert float(slow["AFTER_SECOND"]) - float(slow["AFTER_FIRST"]) == pytest.approx(120e-6)

@@ -52,6 +52,16 @@ if vg_bottom < 0 | vcm_bottom < 0 | vg_top < 0 | vcm_top < 0
   echo "error: vint missed a threshold"
   quit 1
 end
+
+* each crossing must come while its own half still runs, not in the dump that ends it
+let t_bottom = -1
+let t_top = -1
+meas tran t_bottom when v(vint)=@V_DOWN@ fall=1 td=@AFTER_FIRST@
+meas tran t_top when v(vint)=@V_UP@ rise=1 td=@AFTER_SECOND@
+if t_bottom < 0 | t_top < 0 | t_bottom > @AFTER_SECOND@ | t_top > @TSTOP@
+  echo "error: vint crossed a threshold after its half had ended"
+  quit 1
+end
 let error_bottom = vg_bottom - vcm_bottom
 let error_top = vg_top - vcm_top
 echo "result vg_error_bottom = $&error_bottom"
