@@ -21,14 +21,14 @@ iiref 0 iref pwl(0 0 200u 0 210u 1u)
 riref iref 0 100meg
 ciref iref 0 1p
 
-* segment sequencer, with P = 2 on its five period bits
+* segment sequencer, with P = 1 on its five period bits
 * Its reset falls at 0.5 us because a Verilog flop takes an asynchronous reset only on its edge.
 vreset reset_n 0 pwl(0 {dvdd} 0.5u {dvdd} 0.6u 0 20u 0 20.1u {dvdd})
 vp4 p4 0 0
 vp3 p3 0 0
 vp2 p2 0 0
-vp1 p1 0 {dvdd}
-vp0 p0 0 0
+vp1 p1 0 0
+vp0 p0 0 {dvdd}
 abr_in [osc reset_n p4 p3 p2 p1 p0] [osc_d reset_d p4_d p3_d p2_d p1_d p0_d] to_logic
 * cycle_start feeds only the period counter, which is not in this deck
 aseq [osc_d reset_d p4_d p3_d p2_d p1_d p0_d] [ref_d x_d rst_d start_d] sequencer
@@ -51,17 +51,17 @@ abr_step [q0 q1] [step0 step1] to_step
 .model flop d_dff ic=0
 .model to_step dac_bridge out_low=0 out_high=1 t_rise=1u t_fall=1u
 
-* run length: a ripple counter of osc rises stops the run at the 37th, the last that three cycles
-* of six two-period segments need
+* run length: a ripple counter of osc rises stops the run at the 19th, the last that three cycles
+* of six one-period segments need
 aflopc0 c0_n osc_d NULL NULL c0 c0_n flop
 aflopc1 c1_n c0_n NULL NULL c1 c1_n flop
 aflopc2 c2_n c1_n NULL NULL c2 c2_n flop
 aflopc3 c3_n c2_n NULL NULL c3 c3_n flop
 aflopc4 c4_n c3_n NULL NULL c4 c4_n flop
 aflopc5 c5_n c4_n NULL NULL c5 c5_n flop
-adone [c0 c2 c5] done_d count37
+adone [c0 c1 c4] done_d count19
 abr_done [done_d] [done] to_done
-.model count37 d_and
+.model count19 d_and
 .model to_done dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 
 xdut avdd 0 dvdd iref vcm inp refp sel_ref sel_x rst_n osc readout
