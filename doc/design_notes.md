@@ -321,7 +321,7 @@ every corner and the crossing. With that the chosen point is:
 
 CL stays because it holds the crossover at β = 0.8 in reset, which Cint does not move. The budget for
 the slowest mean period (`SLOWEST_PERIOD`) becomes 132 µs at this point, from an estimate of 129.2 µs.
-It stays 165 µs in the bench until the circuit is resized, because today's slowest case is 162 µs.
+It is 132 µs in the bench now that the circuit has these sizes.
 
 | Corner | kT/C | OTA | comparator | pump white | pump flicker | quantisation | total (µV) | shortest half (τs) | Toff (µs) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -337,3 +337,42 @@ the resized circuit. Doubling the pump devices' W·L at the same W/L (`--pump-ar
 ff_hot (P = 9, K = 14), but its larger gates slow the pump's references, which the 100 µs of t_ready
 cannot spare, so the chosen point keeps the pump devices. A settling margin of 5% instead of 3% moves
 the best point to 3.06 µV at ff_hot.
+
+## Second charge budget, circuit
+
+The OTA's supply fell from 76 to 50 µA with a 1 µA bias input, 1 to 1.5 µA legs and 2.5 µA folding
+branches, and the comparator's from 10.6 to 5.9 µA with a 4 µA tail. The first tail ratio gave 38.8 µA,
+because the 2 µm wide diode xmb0 sits at a different threshold from the 8 µm tail fingers, and ota_gm
+read 0.386 mS at ff_hot. The tail fingers are now 8.4 µm (0.398 mS). At ff_hot the PMOS cascodes of
+the output mirror had 0.13 V across them with a 0.5 µm xmcp2, so xmcp2 is 0.9 µm wide.
+
+**Loop bench at ss_cold.** With the smaller folding currents the operating point with the plate on inp
+found no solution, and the transient operating point that replaced it left vint 0.3 V off vcm. The
+comparator on vint was the cause: with vint at vcm its latch sits inside its hysteresis band, which has
+three solutions. The bench now holds the comparator in reset on a line of its own, and every position
+converges.
+
+**OTA layout.** The narrow devices (xmb0, xmpa, xmpb, and the one-finger xmnr and xmnc1) first sat in the
+rows of their wide neighbours, sharing contact columns. A narrow finger's poly end then lies against
+the wider neighbour's diffusion, which breaks the gate to active spacing, so each narrow device is an
+island of its own. Pulling the cascodes in after the shorter sink rows left a gap of about 0.4 µm to the
+ring, and the thick-oxide strip between that gap and the ring's top edge was 0.84 µm against TGO.f's
+0.86. The cascodes and the bias row start where they did before, which closes the gap.
+
+**A late iref with bias_ok at 95 µs.** With the delay cut from 140 to 95 µs and nothing else changed, the
+convert bench (iref 200 µs after the supplies) read -2 mV as -23.9 mV. The periods fell from 115 to
+93 µs over 4 ms: the references had drifted while iref was absent, were still slewing when bias_ok rose,
+and the pump gate filter then held the wrong value for milliseconds. A start with iref together with
+the supplies was steady at 81.2 µs. The bias now parks every reference while iref is absent and kicks
+it to mid-rail when iref comes (see power-down below), and the same run reads 0.038%.
+
+**Ramp deck.** The model's ramp deck read vg 59 mV off vcm on the falling ramp. Its first half is 10 µs
+longer to wait for a slow pump, and with the faster 55 nA pump and the smaller Cint vint ran 0.12 V
+past the planned point, more than the 0.1 V overshoot. The second half then ended before vint reached
+the lower threshold, and the crossing was read in the dump. The later halves now run on by the same
+distance, and the deck fails if a crossing comes after its half has ended.
+
+**Convert CPU.** The convert bench took 438 s of CPU at tt in a loaded run with two-period segments and
+a stop at the 37th osc rise. With one-period segments and a stop at the 19th rise it takes 302 s, also
+loaded, and reads 0.029% at tt against 0.038% before.
+
