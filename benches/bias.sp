@@ -1,12 +1,16 @@
-Bias block: supply current, ib_ota and its compliance, bias_ok with and without iref
+Bias block: supply current, ib_ota and its compliance, bias_ok with and without iref, and a wake
 
 * supplies, the bias block has its own so that its current can be read
 vdd      avdd      0  {vdd}
 vdd_bias avdd_b    0  {vdd}
 
 * iref absent for the first 50 us, then 1 uA
-iref     avdd  iref  pwl(0 0 50u 0 50.1u 1u)
+* In the wake case iref flows from 1 us into the power-down clamp, which lets it go at 50 us.
+.param t_iref=50u t_run=1n
+iref     avdd  iref  pwl(0 0 {t_iref} 0 {t_iref+0.1u} 1u)
 rref     avdd  iref  100meg
+vrun     run   0     pwl(0 0 {t_run} 0 {t_run+0.1u} {vdd})
+xclamp   avdd 0 run iref iref_clamp
 
 xdut     avdd_b 0 iref ib_ota ib_cmp vbp_pump vcp_pump vbn_pump vcn_pump bias_ok bias
 
@@ -68,7 +72,7 @@ meas tran n_held find v(vbn_pump) at=$&t_held
 meas tran p_final avg v(xdut.vbp_ref) from=390u to=400u
 meas tran n_final avg v(xdut.vbn_ref) from=390u to=400u
 let capture_mv = max(abs(p_held - p_final), abs(n_held - n_final))*1e3
-echo "capture_mv = $&capture_mv"
+set capture_late = "$&capture_mv"
 
 * own supply current and the sinks
 meas tran ibias avg i(vdd_bias) from=390u to=400u
@@ -90,6 +94,39 @@ echo "ib_ota_ua = $&ib_ota_ua"
 echo "ib_ota_1v2_ua = $&ib_ota_1v2_ua"
 echo "ib_ota_top_ua = $&ib_ota_top_ua"
 echo "ib_cmp_ua = $&ib_cmp_ua"
+
+* wake: the same capture, and the parked follower inputs just before the clamp lets go
+alterparam t_iref=1u
+alterparam t_run=50u
+reset
+tran 20n 400u 0 200n
+let top = v(avdd)[0]
+let half = top/2
+let okparked = top
+meas tran okparked avg v(bias_ok) from=30u to=50u
+if okparked > 0.1*top
+  echo "error: bias_ok is not low in power-down"
+  quit 1
+end
+meas tran d_p_parked_v find v(xdut.d_p) at=49u
+meas tran d_n_parked_v find v(xdut.d_n) at=49u
+let tok = -1
+meas tran tok when v(bias_ok)=$&half rise=1
+if tok < 0
+  echo "error: bias_ok never rose after the wake"
+  quit 1
+end
+let wake_delay_us = (tok-50u)*1e6
+echo "wake_delay_us = $&wake_delay_us"
+let t_held = tok + 10u
+meas tran p_held find v(vbp_pump) at=$&t_held
+meas tran n_held find v(vbn_pump) at=$&t_held
+meas tran p_final avg v(xdut.vbp_ref) from=390u to=400u
+meas tran n_final avg v(xdut.vbn_ref) from=390u to=400u
+let capture_wake_mv = max(abs(p_held - p_final), abs(n_held - n_final))*1e3
+echo "capture_wake_mv = $&capture_wake_mv"
+let capture_mv = max(capture_wake_mv, $capture_late)
+echo "capture_mv = $&capture_mv"
 .endc
 
 .end

@@ -64,7 +64,7 @@ abr_done [done_d] [done] to_done
 .model count37 d_and
 .model to_done dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 
-xdut avdd 0 dvdd iref vcm inp refp sel_ref sel_x rst_n osc readout
+xdut avdd 0 dvdd iref vcm inp refp sel_ref sel_x rst_n 0 osc readout
 
 * The time step stays under the comparator's 0.6 us decision. Taken in one 1 us step, a decision
 * left the transient without a solution at some corners.

@@ -1,8 +1,8 @@
-Readout start-up from power-up, with iref late and with dvdd late
+Readout start-up from power-up, with iref late and with dvdd late, and its wake from power-down
 .include $ROOT/spice/integrator.sp
 .include $ROOT/spice/readout.sp
 
-.param t_iref=0 t_dvdd=0
+.param t_iref=0 t_dvdd=0 pd_on=0 t_wake=100u
 
 * supplies and bias
 vavdd avdd 0 pwl(0 0 10u {vdd})
@@ -22,17 +22,20 @@ rref refp_src refp 1k
 rtp vcm_src inp 100k
 
 * offset phase, released as soon as dvdd is up
+* In the wake case pd is high from power-up and falls once every node has parked.
 rrst dvdd rst_n 1k
+vpd pd_src 0 pwl(0 0 10u {pd_on*dvdd} {t_wake} {pd_on*dvdd} {t_wake+2n} 0)
+rpd pd_src pd 1k
 rsel_ref sel_ref 0 1k
 rsel_x sel_x 0 1k
 cosc osc 0 10f
 
-xdut avdd 0 dvdd iref vcm inp refp sel_ref sel_x rst_n osc readout
+xdut avdd 0 dvdd iref vcm inp refp sel_ref sel_x rst_n pd osc readout
 
 .control
 set wr_singlescale
 set wr_vecnames
-save osc avdd dvdd iref_copy xdut.vint
+save osc avdd dvdd iref_copy pd xdut.vint
 
 tran 0.2u 1.3m
 let iref = v(iref_copy)
@@ -51,5 +54,12 @@ reset
 tran 0.2u 1.5m
 let iref = v(iref_copy)
 wrdata startup_dvdd_late.txt osc avdd dvdd iref
+
+alterparam t_dvdd=0
+alterparam pd_on=1
+reset
+tran 0.2u 1.4m
+let iref = v(iref_copy)
+wrdata startup_wake.txt osc avdd dvdd iref pd
 .endc
 .end

@@ -1,4 +1,4 @@
-* Bias block: cascoded mirrors from iref, charge pump references and bias_ok
+* Bias block: cascoded mirrors from iref, charge pump references and bias_ok, parked while iref is absent
 
 .subckt bias avdd avss iref ib_ota ib_cmp vbp_pump vcp_pump vbn_pump vcn_pump bias_ok
 
@@ -38,9 +38,10 @@ xmn_vcnb  n_vcn    n_vcn    avss   avss sg13_hv_nmos w=20u  l=1u   ng=4   $ weak
 xmn_fp    n_fp     iref     avss   avss sg13_hv_nmos w=1u   l=10u  ng=1   $ 1 unit, 50 nA
 xmn_fpc   d_p      vcn      n_fp   avss sg13_hv_nmos w=1u   l=5u   ng=1   $ cascode density
 xmp_rp    d_p      rp_gate  avdd   avdd sg13_hv_pmos w=4.8u l=210u ng=1   $ same as the pump source
-xmp_fol   avss     d_p      vbp_ref vbp_ref sg13_hv_pmos w=20u l=1u ng=4  $ weak inversion, own well against body effect
+xmp_fol   fol_p    d_p      vbp_ref vbp_ref sg13_hv_pmos w=20u l=1u ng=4  $ weak inversion, own well against body effect
+xmn_folsw fol_p    present  avss   avss sg13_hv_nmos w=1u   l=0.5u ng=1   $ opens the follower while parked
 xmp_folb  vbp_ref  pu       avdd   avdd sg13_hv_pmos w=10u  l=10u  ng=10  $ 0.5 uA follower bias
-xc_dpu    avdd     d_p      cap_cmim w=31.6u l=31.6u                      $ 1.5 pF to each rail
+xc_dpu    kick_p   d_p      cap_cmim w=31.6u l=31.6u                      $ 1.5 pF to each rail, the upper one on kick_p
 xc_dpd    d_p      avss     cap_cmim w=31.6u l=31.6u
 
 * loop probe for the bias_loops bench, a wire in operation
@@ -70,10 +71,11 @@ xmp_vcpc  vcp_pump vcp_pump n_vcp  avdd sg13_hv_pmos w=4u   l=10u  ng=1   $ same
 * arrives rather than waiting for the PMOS reference. A follower drives vbn_ref.
 xmp_fn    d_n      pu       avdd   avdd sg13_hv_pmos w=1u   l=10u  ng=1   $ half the utility finger, 50 nA
 xmn_rn    d_n      rn_gate  avss   avss sg13_hv_nmos w=2.6u l=385u ng=1   $ same as the pump sink
-xmn_fol   avdd     d_n      vbn_ref avss sg13_hv_nmos w=20u  l=1u   ng=4  $ weak inversion, low gate-source drop
+xmn_fol   fol_n    d_n      vbn_ref avss sg13_hv_nmos w=20u  l=1u   ng=4  $ weak inversion, low gate-source drop
+xmp_folsw fol_n    parked   avdd   avdd sg13_hv_pmos w=2u   l=0.5u ng=1   $ opens the follower while parked
 xmn_folb  vbn_ref  iref     avss   avss sg13_hv_nmos w=10u  l=10u  ng=10  $ 10 units, 0.5 uA follower bias
 xc_dnu    avdd     d_n      cap_cmim w=31.6u l=31.6u                      $ 1.5 pF to each rail, as on d_p
-xc_dnd    d_n      avss     cap_cmim w=31.6u l=31.6u
+xc_dnd    d_n      kick_n   cap_cmim w=31.6u l=31.6u                      $ the lower one on kick_n
 
 * loop probe for the bias_loops bench, a wire in operation
 vloop_n   vbn_ref  rn_gate  0
@@ -107,4 +109,33 @@ xmn_ok2   ok_2     dly      avss   avss sg13_hv_nmos w=0.5u l=4u   ng=1   $ long
 xmp_ok3   bias_ok  ok_2     avdd   avdd sg13_hv_pmos w=2u   l=0.5u ng=1   $ drives the switch driver input
 xmn_ok3   bias_ok  ok_2     avss   avss sg13_hv_nmos w=1u   l=0.5u ng=1   $ drives the switch driver input
 
+
+* park while iref is absent
+* The iref clamp of power-down and a late iref both leave ok_n high. Every mirror is then off, and
+* these switches hold each gate and bias node at a rail. d_p sits at avss and d_n at avdd, with each
+* follower's drain open because its gate is then at the rail that turns it on.
+xmp_pres  present  ok_n     avdd   avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+xmn_pres  present  ok_n     avss   avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xmp_park  parked   present  avdd   avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+xmn_park  parked   present  avss   avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xmp_pk_ota ib_ota  present  avdd   avdd sg13_hv_pmos w=0.5u l=1u   ng=1   $ off, pA beside the 4 uA pin
+xmp_pk_cmp ib_cmp  present  avdd   avdd sg13_hv_pmos w=0.5u l=1u   ng=1
+xmp_pk_pu pu       present  avdd   avdd sg13_hv_pmos w=0.5u l=1u   ng=1
+xmp_pk_vcp vcp_pump present avdd   avdd sg13_hv_pmos w=0.5u l=1u   ng=1
+xmp_pk_bp vbp_ref  present  avdd   avdd sg13_hv_pmos w=0.5u l=1u   ng=1   $ vbp_pump follows through xmp_byp
+xmp_pk_dn d_n      present  avdd   avdd sg13_hv_pmos w=0.5u l=2u   ng=1   $ long, its leakage adds to the 50 nA unit
+xmn_pk_vcn vcn     parked   avss   avss sg13_hv_nmos w=0.5u l=1u   ng=1
+xmn_pk_vcnp vcn_pump parked avss   avss sg13_hv_nmos w=0.5u l=1u   ng=1
+xmn_pk_bn vbn_ref  parked   avss   avss sg13_hv_nmos w=0.5u l=1u   ng=1   $ vbn_pump follows through xmn_byp
+xmn_pk_dp d_p      parked   avss   avss sg13_hv_nmos w=0.5u l=2u   ng=1   $ long, its leakage adds to the 50 nA unit
+
+* wake kick
+* Started from a rail, each reference loop overshot to the other side and then waited some 100 us
+* for its 50 nA unit. So the outer plates of xc_dpu and xc_dnd also rest at the parked rail, and
+* move to their own rails only after the switches above have let go. That moves d_p and d_n to
+* about avdd/2, as avdd's own ramp does at power-up.
+xmp_kp    kick_p   parked   avdd   avdd sg13_hv_pmos w=0.5u l=2u   ng=1   $ long, the kick comes after the release
+xmn_kp    kick_p   parked   avss   avss sg13_hv_nmos w=0.5u l=2u   ng=1
+xmp_kn    kick_n   kick_p   avdd   avdd sg13_hv_pmos w=0.5u l=2u   ng=1
+xmn_kn    kick_n   kick_p   avss   avss sg13_hv_nmos w=0.5u l=2u   ng=1
 .ends

@@ -1,5 +1,5 @@
-* Thermopile readout: relaxation oscillator, sampler and logic interface
-.subckt readout avdd avss dvdd iref vcm inp refp sel_ref sel_x rst_n osc
+* Thermopile readout: relaxation oscillator, sampler, logic interface and power-down
+.subckt readout avdd avss dvdd iref vcm inp refp sel_ref sel_x rst_n pd osc
 
 * bias
 xbias avdd avss iref ib_ota ib_cmp vbp_pump vcp_pump vbn_pump vcn_pump bias_ok bias
@@ -20,12 +20,19 @@ xup_x avdd avss dvdd sel_x sel_x_hv level_up
 xup_rst avdd avss dvdd rst_n rst_n_hv level_up
 xdown dvdd avss osc_hv osc level_down
 
+* power-down
+* The shifter carries run rather than pd, so that a level_up that has lost dvdd powers down.
+xpd_in dvdd avss pd run pd_input
+xup_run avdd avss dvdd run run_hv level_up
+xclamp avdd avss run_hv iref iref_clamp
+
 * wire loads between blocks
 xw_osc osc_hv avss cparasitic c=40f
 xw_cmp cmp avss cparasitic c=10f
 xw_ref sel_ref_hv avss cparasitic c=10f
 xw_x sel_x_hv avss cparasitic c=10f
 xw_rst_n rst_n_hv avss cparasitic c=10f
+xw_run run_hv avss cparasitic c=10f
 xw_ok bias_ok avss cparasitic c=10f
 xw_ota ib_ota avss cparasitic c=20f
 xw_vcm vcm avss cparasitic c=50f

@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 from convert_measure import COLUMNS as CONVERT_COLUMNS, SEGMENT_CODES, measure  # noqa: E402
 from measure import MeasureError, crossings, mean_over, read_table  # noqa: E402
-from startup_measure import COLUMNS as STARTUP_COLUMNS, startup_periods  # noqa: E402
+from startup_measure import COLUMNS as STARTUP_COLUMNS, figures as startup_figures, startup_periods  # noqa: E402
 
 DVDD = 1.2
 EDGE = 2e-9
@@ -177,16 +177,20 @@ def test_missing_or_garbled_table_fails(tmp_path):
         read_table(str(path), CONVERT_COLUMNS)
 
 
-def oscillator(path, periods, power_up=(0.0, 0.0, 0.0), stop=None):
-    """An osc signal with the given successive period lengths after a 5 us first crossing."""
-    last = max(power_up) + 1e-6
+def oscillator(path, periods, power_up=(0.0, 0.0, 0.0), stop=None, pd_fall=None):
+    """An osc signal with the given successive period lengths after a 5 us first crossing.
+    With pd_fall, pd is high from time zero until then and the first crossing follows its fall."""
+    last = max(power_up + ((pd_fall,) if pd_fall else ())) + 1e-6
     rises = last + 5e-6 + np.concatenate(([0.0], np.cumsum(periods)))
     falls = rises[:-1] + np.array(periods) / 2
     stop = stop or rises[-1] + 10e-6
     time = np.unique(np.concatenate((np.linspace(0, stop, 5000), rises, rises + EDGE, falls, falls + EDGE)))
     ramp = [np.clip((time - when) / 1e-6, 0, 1) for when in power_up]
-    write_table(path, {"time": time, "osc": square(time, rises, np.append(falls, stop + 1)), "avdd": 3.3 * ramp[0],
-                       "dvdd": DVDD * ramp[1], "iref": 1e-6 * ramp[2]})
+    columns = {"time": time, "osc": square(time, rises, np.append(falls, stop + 1)), "avdd": 3.3 * ramp[0],
+               "dvdd": DVDD * ramp[1], "iref": 1e-6 * ramp[2]}
+    if pd_fall is not None:
+        columns["pd"] = DVDD * (1 - np.clip((time - pd_fall) / 1e-6, 0, 1))
+    write_table(path, columns)
     return last
 
 
@@ -215,6 +219,50 @@ def test_startup_fails_without_oscillation(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         startup_periods(str(tmp_path / "missing.txt"))
     assert STARTUP_COLUMNS[0] == "time"
+
+
+def test_wake_counts_from_the_fall_of_pd(tmp_path):
+    path = tmp_path / "startup_wake.txt"
+    oscillator(path, [150e-6, 104e-6] + [100e-6] * 6, pd_fall=300e-6)
+    # pd crosses half of dvdd halfway down its 1 us ramp, 5.5 us before the first crossing
+    expected = (5.5e-6 + 150e-6 + 104e-6 + 100e-6) / 100e-6
+    assert startup_periods(str(path), wake=True) == pytest.approx(expected, rel=1e-3)
+    # the same table read as a power-up counts from the supplies, 300 us earlier
+    assert startup_periods(str(path)) > expected + 2
+
+
+def test_wake_takes_the_supplies_when_pd_falls_first(tmp_path):
+    path = tmp_path / "startup_wake.txt"
+    oscillator(path, [100e-6] * 7, power_up=(200e-6, 0.0, 0.0), pd_fall=50e-6)
+    assert startup_periods(str(path), wake=True) == pytest.approx((5e-6 + 100e-6) / 100e-6, rel=1e-3)
+
+
+def test_wake_fails_without_a_fall_of_pd(tmp_path):
+    path = tmp_path / "startup_wake.txt"
+    oscillator(path, [100e-6] * 7)
+    with pytest.raises(MeasureError, match="no column pd"):
+        startup_periods(str(path), wake=True)
+    columns = read_table(str(path), STARTUP_COLUMNS)
+    columns["pd"] = np.full_like(columns["time"], DVDD)
+    write_table(path, columns)
+    with pytest.raises(MeasureError, match="pd never fell"):
+        startup_periods(str(path), wake=True)
+
+
+def test_periods_is_the_worst_case_and_wake_is_printed_alone(tmp_path):
+    oscillator(tmp_path / "startup_together.txt", [160e-6] + [100e-6] * 6)
+    oscillator(tmp_path / "startup_wake.txt", [120e-6] + [100e-6] * 6, pd_fall=100e-6)
+    found = startup_figures(str(tmp_path), ["together"], "wake")
+    periods = [value for name, value in found if name == "periods"]
+    wake = [value for name, value in found if name == "wake_periods"]
+    # the supplies settle at 0.99 us, pd crosses at 100.5 us
+    together = (6e-6 + 260e-6 - 0.99e-6) / 100e-6
+    woken = (106e-6 + 220e-6 - 100.5e-6) / 100e-6
+    assert periods == pytest.approx([together, woken], rel=1e-3)
+    assert wake == pytest.approx([woken], rel=1e-3)
+    assert startup_figures(str(tmp_path), ["together"], None) == found[:1]
+    with pytest.raises(MeasureError, match="no such file"):
+        startup_figures(str(tmp_path), ["together", "iref_late"], "wake")
 
 
 def test_repeated_time_point_is_accepted_but_backwards_time_fails(tmp_path):

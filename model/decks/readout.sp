@@ -47,7 +47,7 @@ cosc osc 0 10f
 .model count d_and
 .model one d_pullup
 
-xdut avdd 0 dvdd iref vcm inp refp sel_ref sel_x rst_n osc readout
+xdut avdd 0 dvdd iref vcm inp refp sel_ref sel_x rst_n 0 osc readout
 
 * The time step stays under the comparator's decision, as in the convert bench.
 .tran 0.2u @TSTOP@
