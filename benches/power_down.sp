@@ -54,7 +54,7 @@ xdut avdd 0 dvdd iref vcm inp refp sel_ref sel_x rst_n pd osc readout
 xlost avdd_l 0 dvdd_l iref_l vcm_l inp_l refp_l sel_ref_l sel_x_l rst_n_l pd_l osc_l readout
 
 .control
-save osc osc_l avdd dvdd vavdd#branch vavdd_l#branch iref iref_l vcm vcm_l
+save osc osc_l xdut.osc_hv xlost.osc_hv avdd dvdd vavdd#branch vavdd_l#branch iref iref_l vcm vcm_l
 + vcm_meter#branch vref_meter#branch vinp_meter#branch vcm_meter_l#branch vref_meter_l#branch vinp_meter_l#branch
 + xdut.bias_ok xdut.rst xdut.vint xdut.vg xdut.xsampler.plate
 + xlost.bias_ok xlost.rst xlost.vint xlost.vg xlost.xsampler.plate
@@ -103,11 +103,11 @@ if early >= 1 | late >= 1
 end
 let dvdd_loss_na = max(abs(early), abs(late))*1e9
 
-* power-down states at the end: osc low, bias_ok low, reset high, Cint shorted, plate on vcm and
-* iref clamped
+* power-down states at the end: osc_hv low, bias_ok low, reset high, Cint shorted, plate on vcm and
+* iref clamped, and osc low where dvdd is still up
 let failures = 0
 set copies = ( xdut xlost )
-set oscs = ( osc osc_l )
+set oscs = ( xdut.osc_hv xlost.osc_hv )
 set oks = ( xdut.bias_ok xlost.bias_ok )
 set rsts = ( xdut.rst xlost.rst )
 set vints = ( xdut.vint xlost.vint )
@@ -142,14 +142,14 @@ while k <= 2
   meas tran plate_v find v($plate_node) at=400u
   meas tran vcm_v find v($vcm_node) at=400u
   meas tran iref_v find v($iref_node) at=400u
-  if rst_v < 0 | vint_v < 0 | vg_v < 0 | plate_v < 0 | vcm_v < 0
+  if osc_v < -0.5 | ok_v < -0.5 | rst_v < 0 | vint_v < 0 | vg_v < 0 | plate_v < 0 | vcm_v < 0 | iref_v < -0.5
     echo "error: $copy states not found"
     quit 1
   end
   let short_err = abs(vint_v - vg_v)
   let plate_err = abs(plate_v - vcm_v)
-  if osc_v > 0.1*dvdd_v
-    echo "fail: $copy osc is not low"
+  if osc_v > 0.1*vdd_v
+    echo "fail: $copy osc_hv is not low"
     let failures = failures + 1
   end
   if ok_v > 0.1*vdd_v
@@ -173,6 +173,12 @@ while k <= 2
     let failures = failures + 1
   end
   let k = k + 1
+end
+let osc_v = -1
+meas tran osc_v find v(osc) at=400u
+if osc_v > 0.1*dvdd_v | osc_v < -0.1*dvdd_v
+  echo "fail: xdut osc is not low"
+  let failures = failures + 1
 end
 
 * input pins, the largest current into inp, refp or vcm of either copy

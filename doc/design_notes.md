@@ -177,6 +177,35 @@ charge drives an NMOS that pulls b low. While dvdd is up the stack sits below th
 85 C). When dvdd is lost, every output is low within 0.25 µs after a fast drop and within 9.6 µs after a
 10 µs ramp (shifters bench, every corner).
 
+## Power-down
+
+**References parked at the rails overshot at wake.** The first power-down parked d_p at avss and d_n
+at avdd, where each follower loop starts with its reference device fully on. The loops did start
+fast, but each follower can pull its output only one way with more than its 0.5 µA bias, and at wake
+that output also charges the 10 pF of the pump gate through the bypass. At tt d_n fell from avdd past
+its 1.79 V level to 0.14 V within 30 µs while vbn_ref was still slewing down, and then waited for its
+50 nA unit. The bias bench's wake case held the sink gate 95 mV low at release (pump_gate_capture at
+tt). The outer plates of xc_dpu and xc_dnd now rest at the parked rail too and move to their own
+rails just after the park switches let go, so d_p and d_n step to about avdd/2, as avdd's ramp puts
+them at power-up. The wake case then reads 0.22 mV at tt, 0.14 mV at ss_cold and 0.34 mV at ff_hot
+(bias bench).
+
+**A bias without iref now parks itself.** The bias block takes its park signal from its own iref
+detector (ok_n) instead of a new pin, so every other bench keeps its ports. A late iref at power-up
+therefore starts from the same parked state as a wake, and pump_gate_capture in that case moved from
+0.32 to 0.44 mV at ff_hot (bias bench).
+
+**dvdd late now costs the whole bias_ok delay.** The run shifter holds the readout in power-down until
+dvdd is up, so the bias starts only then. The dvdd_late case of the startup bench went from 1.02 to
+2.37 periods at tt, in line with the other power-up cases.
+
+**A dead dvdd left osc at 0.1 V.** With dvdd gone, the level_down's output floats a little above
+ground (0.107 V at ss_cold), which nearly tripped the bench's osc check at 10% of dvdd. The power-down
+bench now checks osc_hv for both copies and osc only where dvdd is still up.
+
+**ngspice read `$x.bias_ok` as the variable x.bias_ok.** A node name built from a loop variable and
+a suffix lost the variable, so each node name now comes whole from its own list.
+
 ## Model
 
 **The model's period was 5.6% short.** The model's pump and comparator decks fed iref through 100 MΩ
