@@ -109,7 +109,6 @@ xmn_ok2   ok_2     dly      avss   avss sg13_hv_nmos w=0.5u l=4u   ng=1   $ long
 xmp_ok3   bias_ok  ok_2     avdd   avdd sg13_hv_pmos w=2u   l=0.5u ng=1   $ drives the switch driver input
 xmn_ok3   bias_ok  ok_2     avss   avss sg13_hv_nmos w=1u   l=0.5u ng=1   $ drives the switch driver input
 
-
 * park while iref is absent
 * The iref clamp of power-down and a late iref both leave ok_n high. Every mirror is then off, and
 * these switches hold each gate and bias node at a rail. d_p sits at avss and d_n at avdd, with each
