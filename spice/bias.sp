@@ -38,11 +38,10 @@ xmn_vcnb  n_vcn    n_vcn    avss   avss sg13_hv_nmos w=20u  l=1u   ng=4   $ weak
 xmn_fp    n_fp     iref     avss   avss sg13_hv_nmos w=1u   l=10u  ng=1   $ 1 unit, 50 nA
 xmn_fpc   d_p      vcn      n_fp   avss sg13_hv_nmos w=1u   l=5u   ng=1   $ cascode density
 xmp_rp    d_p      rp_gate  avdd   avdd sg13_hv_pmos w=4.8u l=210u ng=1   $ same as the pump source
-xmp_fol   fol_p    d_p      vbp_ref vbp_ref sg13_hv_pmos w=20u l=1u ng=4  $ weak inversion, own well against body effect
-xmn_folsw fol_p    present  avss   avss sg13_hv_nmos w=1u   l=0.5u ng=1   $ opens the follower while parked
+xmp_fol   avss     d_p      vbp_ref vbp_ref sg13_hv_pmos w=20u l=1u ng=4  $ weak inversion, own well against body effect
 xmp_folb  vbp_ref  pu       avdd   avdd sg13_hv_pmos w=10u  l=10u  ng=10  $ 0.5 uA follower bias
-xc_dpu    kick_p   d_p      cap_cmim w=31.6u l=31.6u                      $ 1.5 pF to each rail, the upper one on kick_p
-xc_dpd    d_p      avss     cap_cmim w=31.6u l=31.6u
+xc_dpu    avdd     d_p      cap_cmim w=31.6u l=31.6u                      $ 1.5 pF to each rail
+xc_dpd    d_p      kick_p   cap_cmim w=31.6u l=31.6u                      $ the lower one on kick_p
 
 * loop probe for the bias_loops bench, a wire in operation
 vloop_p   vbp_ref  rp_gate  0
@@ -71,11 +70,10 @@ xmp_vcpc  vcp_pump vcp_pump n_vcp  avdd sg13_hv_pmos w=4u   l=10u  ng=1   $ same
 * arrives rather than waiting for the PMOS reference. A follower drives vbn_ref.
 xmp_fn    d_n      pu       avdd   avdd sg13_hv_pmos w=1u   l=10u  ng=1   $ half the utility finger, 50 nA
 xmn_rn    d_n      rn_gate  avss   avss sg13_hv_nmos w=2.6u l=385u ng=1   $ same as the pump sink
-xmn_fol   fol_n    d_n      vbn_ref avss sg13_hv_nmos w=20u  l=1u   ng=4  $ weak inversion, low gate-source drop
-xmp_folsw fol_n    parked   avdd   avdd sg13_hv_pmos w=2u   l=0.5u ng=1   $ opens the follower while parked
+xmn_fol   avdd     d_n      vbn_ref avss sg13_hv_nmos w=20u  l=1u   ng=4  $ weak inversion, low gate-source drop
 xmn_folb  vbn_ref  iref     avss   avss sg13_hv_nmos w=10u  l=10u  ng=10  $ 10 units, 0.5 uA follower bias
-xc_dnu    avdd     d_n      cap_cmim w=31.6u l=31.6u                      $ 1.5 pF to each rail, as on d_p
-xc_dnd    d_n      kick_n   cap_cmim w=31.6u l=31.6u                      $ the lower one on kick_n
+xc_dnu    kick_n   d_n      cap_cmim w=31.6u l=31.6u                      $ 1.5 pF to each rail, as on d_p, the upper one on kick_n
+xc_dnd    d_n      avss     cap_cmim w=31.6u l=31.6u
 
 * loop probe for the bias_loops bench, a wire in operation
 vloop_n   vbn_ref  rn_gate  0
@@ -111,8 +109,7 @@ xmn_ok3   bias_ok  ok_2     avss   avss sg13_hv_nmos w=1u   l=0.5u ng=1   $ driv
 
 * park while iref is absent
 * The iref clamp of power-down and a late iref both leave ok_n high. Every mirror is then off, and
-* these switches hold each gate and bias node at a rail. d_p sits at avss and d_n at avdd, with each
-* follower's drain open because its gate is then at the rail that turns it on.
+* these switches hold each gate and bias node at the rail that keeps its devices off.
 xmp_pres  present  ok_n     avdd   avdd sg13_hv_pmos w=1u   l=0.5u ng=1
 xmn_pres  present  ok_n     avss   avss sg13_hv_nmos w=0.5u l=0.5u ng=1
 xmp_park  parked   present  avdd   avdd sg13_hv_pmos w=1u   l=0.5u ng=1
@@ -122,19 +119,21 @@ xmp_pk_cmp ib_cmp  present  avdd   avdd sg13_hv_pmos w=0.5u l=1u   ng=1
 xmp_pk_pu pu       present  avdd   avdd sg13_hv_pmos w=0.5u l=1u   ng=1
 xmp_pk_vcp vcp_pump present avdd   avdd sg13_hv_pmos w=0.5u l=1u   ng=1
 xmp_pk_bp vbp_ref  present  avdd   avdd sg13_hv_pmos w=0.5u l=1u   ng=1   $ vbp_pump follows through xmp_byp
-xmp_pk_dn d_n      present  avdd   avdd sg13_hv_pmos w=0.5u l=2u   ng=1   $ long, its leakage adds to the 50 nA unit
+xmp_pk_dp d_p      present  avdd   avdd sg13_hv_pmos w=0.5u l=2u   ng=1   $ long, its leakage adds to the 50 nA unit
 xmn_pk_vcn vcn     parked   avss   avss sg13_hv_nmos w=0.5u l=1u   ng=1
 xmn_pk_vcnp vcn_pump parked avss   avss sg13_hv_nmos w=0.5u l=1u   ng=1
 xmn_pk_bn vbn_ref  parked   avss   avss sg13_hv_nmos w=0.5u l=1u   ng=1   $ vbn_pump follows through xmn_byp
-xmn_pk_dp d_p      parked   avss   avss sg13_hv_nmos w=0.5u l=2u   ng=1   $ long, its leakage adds to the 50 nA unit
+xmn_pk_dn d_n      parked   avss   avss sg13_hv_nmos w=0.5u l=2u   ng=1   $ long, its leakage adds to the 50 nA unit
 
 * wake kick
-* Started from a rail, each reference loop overshot to the other side and then waited some 100 us
-* for its 50 nA unit. So the outer plates of xc_dpu and xc_dnd also rest at the parked rail, and
-* move to their own rails only after the switches above have let go. That moves d_p and d_n to
-* about avdd/2, as avdd's own ramp does at power-up.
-xmp_kp    kick_p   parked   avdd   avdd sg13_hv_pmos w=0.5u l=2u   ng=1   $ long, the kick comes after the release
-xmn_kp    kick_p   parked   avss   avss sg13_hv_nmos w=0.5u l=2u   ng=1
-xmp_kn    kick_n   kick_p   avdd   avdd sg13_hv_pmos w=0.5u l=2u   ng=1
-xmn_kn    kick_n   kick_p   avss   avss sg13_hv_nmos w=0.5u l=2u   ng=1
+* At wake avdd is already steady, so the split capacitors no longer bring d_p and d_n near their
+* levels, and the 50 nA units would slew them from the rails for about 100 us. Started from the other
+* rails instead, each loop overshot past its level, because the follower output could not come back
+* through the pump gate load. So the rail-side plates of xc_dpd and xc_dnu also rest at the parked rail
+* and move to their own rails just after the switches above let go. d_p falls and d_n rises to about
+* avdd/2, each in the direction its follower drives hard, as avdd's ramp does at power-up.
+xmp_kn    kick_n   parked   avdd   avdd sg13_hv_pmos w=0.5u l=2u   ng=1   $ long, the kick comes after the release
+xmn_kn    kick_n   parked   avss   avss sg13_hv_nmos w=0.5u l=2u   ng=1
+xmp_kp    kick_p   kick_n   avdd   avdd sg13_hv_pmos w=0.5u l=2u   ng=1
+xmn_kp    kick_p   kick_n   avss   avss sg13_hv_nmos w=0.5u l=2u   ng=1
 .ends
