@@ -185,15 +185,22 @@ fast, but each follower can pull its output only one way with more than its 0.5 
 that output also charges the 10 pF of the pump gate through the bypass. At tt d_n fell from avdd past
 its 1.79 V level to 0.14 V within 30 µs while vbn_ref was still slewing down, and then waited for its
 50 nA unit. The bias bench's wake case held the sink gate 95 mV low at release (pump_gate_capture at
-tt). The outer plates of xc_dpu and xc_dnd now rest at the parked rail too and move to their own
-rails just after the park switches let go, so d_p and d_n step to about avdd/2, as avdd's ramp puts
-them at power-up. The wake case then reads 0.22 mV at tt, 0.14 mV at ss_cold and 0.34 mV at ff_hot
-(bias bench).
+tt).
+
+**A kick from those rails still overshot.** Moving the rail-side plates of the split capacitors at
+wake, so that d_p and d_n step to about avdd/2 as at power-up, met pump_gate_capture, but the
+followers were reconnected a few hundred nanoseconds before the kick with their gates still at the
+rails that turn them on. vbn_ref went to 1.43 V, d_n dipped to 1.21 V, and the references took about
+130 µs to come within 1 mV (a scratch copy of the bias bench's wake case at tt). The model's ramp deck, which releases the integrator 20 µs after iref,
+then missed its upper threshold at tt. d_p now parks at avdd and d_n at avss, where the followers
+are off and need no drain switches, and the kick moves each one toward avdd/2 in the direction that
+its follower drives hard. The references are within 1 mV about 50 µs after the wake in the same scratch run, and
+pump_gate_capture reads 0.22 mV at tt, 0.14 mV at ss_cold and 0.32 mV at ff_hot, worst of the
+late-iref and wake cases (bias bench), as before power-down was added.
 
 **A bias without iref now parks itself.** The bias block takes its park signal from its own iref
-detector (ok_n) instead of a new pin, so every other bench keeps its ports. A late iref at power-up
-therefore starts from the same parked state as a wake, and pump_gate_capture in that case moved from
-0.32 to 0.44 mV at ff_hot (bias bench).
+detector (ok_n) instead of a new pin, so every bench that instantiates it keeps its ports. A late
+iref at power-up therefore starts from the same parked state as a wake.
 
 **dvdd late now costs the whole bias_ok delay.** The run shifter holds the readout in power-down until
 dvdd is up, so the bias starts only then. The dvdd_late case of the startup bench went from 1.02 to
