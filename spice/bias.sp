@@ -1,4 +1,4 @@
-* Bias block: cascoded mirrors from iref, charge pump references and bias_ok
+* Bias block: cascoded mirrors from iref, charge pump references and bias_ok, parked while iref is absent
 
 .subckt bias avdd avss iref ib_ota ib_cmp vbp_pump vcp_pump vbn_pump vcn_pump bias_ok
 
@@ -41,7 +41,7 @@ xmp_rp    d_p      rp_gate  avdd   avdd sg13_hv_pmos w=4.8u l=210u ng=1   $ same
 xmp_fol   avss     d_p      vbp_ref vbp_ref sg13_hv_pmos w=20u l=1u ng=4  $ weak inversion, own well against body effect
 xmp_folb  vbp_ref  pu       avdd   avdd sg13_hv_pmos w=10u  l=10u  ng=10  $ 0.5 uA follower bias
 xc_dpu    avdd     d_p      cap_cmim w=31.6u l=31.6u                      $ 1.5 pF to each rail
-xc_dpd    d_p      avss     cap_cmim w=31.6u l=31.6u
+xc_dpd    d_p      kick_p   cap_cmim w=31.6u l=31.6u                      $ the lower one on kick_p
 
 * loop probe for the bias_loops bench, a wire in operation
 vloop_p   vbp_ref  rp_gate  0
@@ -72,7 +72,7 @@ xmp_fn    d_n      pu       avdd   avdd sg13_hv_pmos w=1u   l=10u  ng=1   $ half
 xmn_rn    d_n      rn_gate  avss   avss sg13_hv_nmos w=2.6u l=385u ng=1   $ same as the pump sink
 xmn_fol   avdd     d_n      vbn_ref avss sg13_hv_nmos w=20u  l=1u   ng=4  $ weak inversion, low gate-source drop
 xmn_folb  vbn_ref  iref     avss   avss sg13_hv_nmos w=10u  l=10u  ng=10  $ 10 units, 0.5 uA follower bias
-xc_dnu    avdd     d_n      cap_cmim w=31.6u l=31.6u                      $ 1.5 pF to each rail, as on d_p
+xc_dnu    kick_n   d_n      cap_cmim w=31.6u l=31.6u                      $ 1.5 pF to each rail, as on d_p, the upper one on kick_n
 xc_dnd    d_n      avss     cap_cmim w=31.6u l=31.6u
 
 * loop probe for the bias_loops bench, a wire in operation
@@ -107,4 +107,33 @@ xmn_ok2   ok_2     dly      avss   avss sg13_hv_nmos w=0.5u l=4u   ng=1   $ long
 xmp_ok3   bias_ok  ok_2     avdd   avdd sg13_hv_pmos w=2u   l=0.5u ng=1   $ drives the switch driver input
 xmn_ok3   bias_ok  ok_2     avss   avss sg13_hv_nmos w=1u   l=0.5u ng=1   $ drives the switch driver input
 
+* park while iref is absent
+* The iref clamp of power-down and a late iref both leave ok_n high. Every mirror is then off, and
+* these switches hold each gate and bias node at the rail that keeps its devices off.
+xmp_pres  present  ok_n     avdd   avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+xmn_pres  present  ok_n     avss   avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xmp_park  parked   present  avdd   avdd sg13_hv_pmos w=1u   l=0.5u ng=1
+xmn_park  parked   present  avss   avss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xmp_pk_ota ib_ota  present  avdd   avdd sg13_hv_pmos w=0.5u l=1u   ng=1   $ off, pA beside the 4 uA pin
+xmp_pk_cmp ib_cmp  present  avdd   avdd sg13_hv_pmos w=0.5u l=1u   ng=1
+xmp_pk_pu pu       present  avdd   avdd sg13_hv_pmos w=0.5u l=1u   ng=1
+xmp_pk_vcp vcp_pump present avdd   avdd sg13_hv_pmos w=0.5u l=1u   ng=1
+xmp_pk_bp vbp_ref  present  avdd   avdd sg13_hv_pmos w=0.5u l=1u   ng=1   $ vbp_pump follows through xmp_byp
+xmp_pk_dp d_p      present  avdd   avdd sg13_hv_pmos w=0.5u l=2u   ng=1   $ long, its leakage adds to the 50 nA unit
+xmn_pk_vcn vcn     parked   avss   avss sg13_hv_nmos w=0.5u l=1u   ng=1
+xmn_pk_vcnp vcn_pump parked avss   avss sg13_hv_nmos w=0.5u l=1u   ng=1
+xmn_pk_bn vbn_ref  parked   avss   avss sg13_hv_nmos w=0.5u l=1u   ng=1   $ vbn_pump follows through xmn_byp
+xmn_pk_dn d_n      parked   avss   avss sg13_hv_nmos w=0.5u l=2u   ng=1   $ long, its leakage adds to the 50 nA unit
+
+* wake kick
+* At wake avdd is already steady, so the split capacitors no longer bring d_p and d_n near their
+* levels, and the 50 nA units would slew them from the rails for about 100 us. Started from the other
+* rails instead, each loop overshot past its level, because the follower output could not come back
+* through the pump gate load. So the rail-side plates of xc_dpd and xc_dnu also rest at the parked rail
+* and move to their own rails just after the switches above let go. d_p falls and d_n rises to about
+* avdd/2, each in the direction its follower drives hard, as avdd's ramp does at power-up.
+xmp_kn    kick_n   parked   avdd   avdd sg13_hv_pmos w=0.5u l=2u   ng=1   $ long, the kick comes after the release
+xmn_kn    kick_n   parked   avss   avss sg13_hv_nmos w=0.5u l=2u   ng=1
+xmp_kp    kick_p   kick_n   avdd   avdd sg13_hv_pmos w=0.5u l=2u   ng=1
+xmn_kp    kick_p   kick_n   avss   avss sg13_hv_nmos w=0.5u l=2u   ng=1
 .ends
