@@ -5,8 +5,9 @@ import os
 import subprocess
 import sys
 
-BENCHES = ["bias", "bias_loops", "loop", "comparator", "charge_pump", "sampler", "shifters", "startup"]
-DVDD_BENCHES = ["shifters", "startup"]
+BENCHES = ["bias", "bias_loops", "loop", "comparator", "charge_pump", "sampler", "shifters", "startup",
+           "power_down", "convert"]
+DVDD_BENCHES = ["shifters", "startup", "power_down"]
 
 # name, conditions, configuration, corner, extra conditions, benches
 CASES = [
@@ -31,7 +32,8 @@ Benches: {benches}. The shifter pairing of supplies runs only the benches that u
 
 def command(name, config, corner, at, benches):
     out = os.path.join("build", "crossings", name)
-    words = ["signoff", "sim", config, *benches, "--corner", corner, "--out", out, "-j", "1"]
+    # convert gives sampler_settling at the crossing; its mismatch samples stay in the sign-off
+    words = ["signoff", "sim", config, *benches, "--corner", corner, "--out", out, "-j", "1", "--samples", "0"]
     for condition in (at or "").split():
         words += ["--at", condition]
     return words

@@ -225,7 +225,7 @@ def load_specs(config):
 
 NOISE_TERMS = [("kt_c", "kT/C sampling, source included"), ("ota", "OTA at the crossings"),
                ("comparator", "comparator"), ("pump_white", "charge current, white"),
-               ("pump_flicker", "charge current, flicker"), ("quantisation", "10 MHz count quantisation")]
+               ("pump_flicker", "charge current, flicker"), ("quantisation", "count quantisation, both clock edges")]
 
 
 def load_models(build):
@@ -461,6 +461,7 @@ def build_datasheet(build, out):
         "largest_term": largest_term(models[noisiest]),
         "flow_text": flow_text(build),
         "logic_pins": "",
+        "power_down_text": power_down_text(values["readout"], models),
     }
     with open(os.path.join(ROOT, "doc", "datasheet.md.in")) as handle:
         template = string.Template(handle.read())
@@ -472,9 +473,9 @@ def build_datasheet(build, out):
         handle.write(text)
 
 
-# MIM area of Cs (four 57.7 µm squares) and Cint (one 63.2 µm square), from spice/sampler.sp and
+# MIM area of Cs (four 60.5 µm squares) and Cint (one 54.7 µm square), from spice/sampler.sp and
 # spice/integrator.sp
-SAMPLER_MIM_UM2 = 4 * 57.7 ** 2 + 63.2 ** 2
+SAMPLER_MIM_UM2 = 4 * 60.5 ** 2 + 54.7 ** 2
 
 
 def stretch_text(model, corner):
@@ -550,8 +551,40 @@ def startup_text(specs, values):
     numbers = [value for _, value, _ in rows]
     corners = sorted({corner_of(where) for where, _, _ in rows}, key=CORNERS.index)
     return (f"{min(numbers):.2f} to {worst(numbers, spec):.2f} periods after the last of its supplies and iref "
-            f"arrives, over three power-up cases (all together, iref 200 µs late, dvdd 200 µs late) at "
+            f"arrives, over four cases (all together, iref 200 µs late, dvdd 200 µs late, and a wake from pd) at "
             f"{', '.join(corners)} (startup bench, transistors).")
+
+
+def row_values(values, name):
+    rows = values.get(name, [])
+    if not rows:
+        raise DatasheetError(f"the {name} row has no value")
+    return {corner_of(where): value for where, value, _ in rows}
+
+
+def power_down_text(values, models):
+    """Power-down current by corner, wake, and the energy of one measurement with its wake-up at tt."""
+    current = row_values(values, "pd_current")
+    lost = row_values(values, "dvdd_loss_current")
+    wake = row_values(values, "wake")
+    supply = row_values(values, "supply_current")["tt"] * 1e-6
+    model = models["tt"]
+    avdd = model["parameters"]["avdd"]
+    measurement = model["measurement_s"]
+    wake_time = wake["tt"] * model["model_period_check_s"]["offset"]
+    lines = ["| Corner | avdd current, pd high | avdd current, dvdd lost | Wake |", "|---|---|---|---|"]
+    for corner in CORNERS:
+        if corner not in current or corner not in lost or corner not in wake:
+            raise DatasheetError(f"power-down figures missing at {corner}")
+        lines.append(f"| {corner} | {current[corner]:.1f} nA | {lost[corner]:.1f} nA | {wake[corner]:.2f} periods |")
+    energy = avdd * supply * measurement
+    wake_energy = avdd * supply * wake_time
+    return ("\n".join(lines) + f"\n\nThe currents are read from a transient with iref still flowing into its "
+            f"clamp (power_down bench), and wake is a case of the startup bench. At tt one measurement of "
+            f"{measurement * 1e3:.1f} ms at {supply * 1e6:.1f} µA from {avdd:.1f} V takes {energy * 1e6:.1f} µJ, "
+            f"and the wake-up before it, {wake['tt']:.2f} offset periods or {wake_time * 1e6:.0f} µs, "
+            f"{wake_energy * 1e9:.0f} nJ more. Between measurements the readout draws "
+            f"{current['tt']:.0f} nA from avdd.")
 
 
 def conversion_table(cycles):

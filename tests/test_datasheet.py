@@ -102,7 +102,7 @@ def test_largest_term_in_either_order():
     terms = {"kt_c": 2.3, "ota": 1.3, "comparator": 1.4, "pump_white": 1.4, "pump_flicker": 1.6, "quantisation": 2.0}
     assert datasheet.largest_term({"noise_uv": terms}).startswith("kT/C")
     terms.update(kt_c=2.0, quantisation=2.3)
-    assert datasheet.largest_term({"noise_uv": terms}).startswith("10 MHz count")
+    assert datasheet.largest_term({"noise_uv": terms}).startswith("count quantisation")
 
 
 def test_pending_text_names_the_pending_rows():
@@ -110,3 +110,32 @@ def test_pending_text_names_the_pending_rows():
     text = datasheet.pending_text({("readout", "noise"): "pending", ("readout", "flow_hold"): "pending",
                                    ("core", "phase_margin"): "met"})
     assert "flow_hold, noise" in text
+
+
+def power_down_values(wake_tt=2.0):
+    rows = {"pd_current": [("tt", 20.0, "s"), ("ss_cold", 10.0, "s"), ("ff_hot", 40.0, "s")],
+            "dvdd_loss_current": [("tt", 18.0, "s"), ("ss_cold", 9.0, "s"), ("ff_hot", 30.0, "s")],
+            "wake": [("tt", wake_tt, "s"), ("ss_cold", 2.3, "s"), ("ff_hot", 2.1, "s")],
+            "supply_current": [("tt", 50.0, "s")]}
+    models = {"tt": {"parameters": {"avdd": 3.3}, "measurement_s": 0.08,
+                     "model_period_check_s": {"offset": 80e-6}}}
+    return rows, models
+
+
+def test_power_down_energy_of_hand_numbers():
+    # 3.3 V * 50 uA * 80 ms = 13.2 uJ; the wake, 2 periods of 80 us, 3.3 V * 50 uA * 160 us = 26 nJ
+    rows, models = power_down_values()
+    text = datasheet.power_down_text(rows, models)
+    assert "takes 13.2 µJ" in text and "160 µs, 26 nJ" in text
+    assert "| ff_hot | 40.0 nA | 30.0 nA | 2.10 periods |" in text
+    assert "draws 20 nA" in text
+
+
+def test_power_down_text_fails_on_a_missing_corner():
+    rows, models = power_down_values()
+    rows["wake"] = rows["wake"][:2]
+    with pytest.raises(datasheet.DatasheetError, match="ff_hot"):
+        datasheet.power_down_text(rows, models)
+    del rows["pd_current"]
+    with pytest.raises(datasheet.DatasheetError, match="pd_current"):
+        datasheet.power_down_text(rows, models)
