@@ -8,7 +8,10 @@ The changes that followed (filtered pump gates, a sink reference of its own, two
 merged extraction) were read once more by a reviewer who had no part in them, with scratch
 simulations, which added findings 18 to 20. The split of the sequencer into a segment sequencer and a
 period counter, and the model's choice of the segment length, were read by another reviewer with
-Icarus probes and scripts, which added findings 21 to 24. Every fix below is in the design. The last column names the run that shows it.
+Icarus probes and scripts, which added findings 21 to 24. The plan of the second charge budget and
+power-down was read by one more reviewer with no part in it, by hand and with the model's own
+functions, which added findings 25 to 29. Every fix below is in the design. The last column names the
+run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +195,43 @@ Icarus probes and scripts, which added findings 21 to 24. Every fix below is in 
      - low: a register write right after release
      - Both parts hold P and K in latches that close at reset release.
      - ``sequencer``: three cases that change P or K right after the first rise.
+   * - 25
+     - Start-up counts steady periods, 1 + t_ready/Toff, with t_ready 140 to 147 µs from the bias_ok
+       delay. Shortening Toff to about 70 µs for noise gave 3.04 to 3.14 periods.
+     - high: start-up and wake
+     - bias_ok comes about 95 µs after iref, the references being within 0.4 mV by then, and the
+       scan holds 1 + t_ready/Toff ≤ 2.5 with Toff about 80 µs.
+     - ``startup``: ``periods`` and ``wake_periods`` at every corner and in ``make crossings``;
+       ``bias``: ``capture_mv``.
+   * - 26
+     - pd through a level_up reads as run when dvdd is lost, because the shifter's output falls, so the
+       readout would sit in reset fully biased, about 87 µA.
+     - high: power-down current
+     - A dvdd inverter (pd_input) gives run = not pd, and the level_up carries run, whose fail-safe low
+       is power-down.
+     - ``power_down``: ``dvdd_loss_na`` and ``state_failures`` with dvdd removed while running.
+   * - 27
+     - Sizing the period for 12 τs at ff_hot gave 10.9 τs at ss_cold and 10.5 to 10.8 at the ff,
+       3.0 V, 85 C, bcs crossing. The vint step is largest at 3.6 V, and the OTA term grows with the
+       noise gain as Cint falls.
+     - high: settling and swing
+     - The scan holds settling at ss_cold and at the crossing, the step at 3.6 V against the ss_cold
+       swing and scales the OTA term with 1/β. It chose Coff 0.51 pF, Cint 4.5 pF, Cs 22 pF and 55 nA.
+     - ``convert``: ``half_period_taus`` at every corner and in ``make crossings``; ``model``:
+       ``noise_uv``.
+   * - 28
+     - Parked at the rails that keep them off, the 50 nA units slew 3 pF by about 1.5 V at wake (about
+       90 µs), and a delay capacitor left charged releases the integrator onto railed references.
+     - high: wake and pump capture
+     - The bias parks whenever iref is absent (pd clamps iref), clears the delay capacitor and kicks
+       d_p and d_n to mid-rail in the direction their followers drive. A late iref at power-up takes
+       the same path.
+     - ``startup``: wake case; ``bias``: ``capture_mv`` in its wake case; ``convert`` (iref 200 µs
+       late).
+   * - 29
+     - P taken at the first osc edge, which comes about 145 µs after a wake release, so a host writing
+       P = 0 in that window leaves the measurement hung with no flag.
+     - medium: the sequencer's contract
+     - P and K are held by latches that close at reset release, and reset_n is a clock of the flow.
+     - ``sequencer``: P and K changed after release and a first rise 150 µs after it; ``flow``:
+       ``unclocked_pins`` and ``unconstrained_endpoints`` at 0.
