@@ -1,7 +1,7 @@
 # Readout builds, benches and sign-off
 CONFIG := signoff/readout.toml
 CORNER ?= tt
-BENCHES := startup loop comparator charge_pump bias bias_loops sampler shifters rules
+BENCHES := startup loop comparator charge_pump bias bias_loops sampler shifters power_down junctions rules
 
 .PHONY: rtl layout extracted pictures crossings convert $(BENCHES) unit signoff datasheet test clean
 
