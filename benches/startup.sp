@@ -22,7 +22,8 @@ rref refp_src refp 1k
 rtp vcm_src inp 100k
 
 * offset phase, released as soon as dvdd is up
-* In the wake case pd is high from power-up and falls once every node has parked.
+* In the wake case pd is high from power-up and falls after 2 ms, long enough for the nodes that float
+* in power-down (vg and vint with Cint shorted) to drift on their leakage.
 rrst dvdd rst_n 1k
 vpd pd_src 0 pwl(0 0 10u {pd_on*dvdd} {t_wake} {pd_on*dvdd} {t_wake+2n} 0)
 rpd pd_src pd 1k
@@ -57,9 +58,11 @@ wrdata startup_dvdd_late.txt osc avdd dvdd iref
 
 alterparam t_dvdd=0
 alterparam pd_on=1
+alterparam t_wake=2m
 reset
-tran 0.2u 1.4m
+tran 0.2u 3.3m
 let iref = v(iref_copy)
-wrdata startup_wake.txt osc avdd dvdd iref pd
+let vint = v(xdut.vint)
+wrdata startup_wake.txt osc avdd dvdd iref pd vint
 .endc
 .end

@@ -10,7 +10,10 @@ simulations, which added findings 18 to 20. The split of the sequencer into a se
 period counter, and the model's choice of the segment length, were read by another reviewer with
 Icarus probes and scripts, which added findings 21 to 24. The plan of the second charge budget and
 power-down was read by one more reviewer with no part in it, by hand and with the model's own
-functions, which added findings 25 to 29. Every fix below is in the design. The last column names the
+functions, which added findings 25 to 29. The resized integrator, the faster bias_ok and power-down
+entry and exit were read by a reviewer who had no part in them, with scratch simulations, which added
+findings 30 to 36. Every fix below is in the design, except where the fix column gives the reason for
+none. The last column names the
 run that shows it.
 
 .. list-table::
@@ -216,7 +219,8 @@ run that shows it.
        noise gain as Cint falls.
      - high: settling and swing
      - The scan holds settling at ss_cold and at the crossing, the step at 3.6 V against the ss_cold
-       swing and scales the OTA term with 1/β. It chose Coff 0.51 pF, Cint 4.5 pF, Cs 22 pF and 55 nA.
+       swing and scales the OTA term with 1/β. It chose Coff 0.51 pF, Cint 4.5 pF, Cs 22 pF and 55 nA;
+       Coff is 0.53 pF after finding 30.
      - ``convert``: ``half_period_taus`` at every corner and in ``make crossings``; ``model``:
        ``noise_uv``.
    * - 28
@@ -235,3 +239,57 @@ run that shows it.
      - P and K are held by latches that close at reset release, and reset_n is a clock of the flow.
      - ``sequencer``: P and K changed after release and a first rise 150 µs after it; ``flow``:
        ``unclocked_pins`` and ``unconstrained_endpoints`` at 0.
+   * - 30
+     - With Coff 0.51 pF the shortest half period was 11.92 τs at the ff, 3.0 V, 85 C, bcs crossing. The
+       scan held vg's share g of the plate's distance at its tt value, and at ff_hot it is 0.41, not
+       0.31, which lengthens τs.
+     - high: settling
+     - Coff is 0.53 pF and the period budget of P and K 135 µs; the crossing reads 12.25 τs. The scan
+       still holds g; its 3% margin is what g's rise took.
+     - ``convert``: ``half_period_taus`` (``sampler_settling``) at every corner and, in ``make
+       crossings``, at the ff, 3.0 V and the ss, 85 C crossings.
+   * - 31
+     - After each dump the OTA slews vint with about 5 µA, the current of its folding branches, so vg
+       needs about 10 µs to come back within 1 mV. The model took half the OTA's supply, a slew rate 5 to
+       6 times too fast, and the notes gave the kick left on the plate as 25 to 31 mV where the resized
+       circuit leaves 122 to 148 mV.
+     - medium: model agreement, nonlinearity
+     - The model reads the OTA's largest output current from its loop deck (vint held 0.2 V off vcm) and
+       the kick left from the plate. No circuit change: the slew ends within about 6 µs of a half
+       period of at least 39 µs, and the nonlinearity stays near 1 ppm against 150.
+     - ``model``: ``slew_sink_ua``, ``slew_source_ua``, ``kick_left_mv``, ``nonlinearity_ppm``.
+   * - 32
+     - Figures of the design notes came from the model's prediction (nonlinearity under 0.4 ppm, 14.3 τs
+       at ff_hot) and were not those of the resized circuit.
+     - low: records
+     - The design notes give the resized circuit's figures with the runs that made them, beside the
+       scan's prediction.
+     - ``model`` and ``convert`` at tt, ss_cold and ff_hot.
+   * - 33
+     - Each corner chose its own P, 6 at ss_cold and 8 at tt and ff_hot once Coff was 0.53 pF, so the
+       datasheet had no one P and K to state, and a host cannot know its corner.
+     - low: the host's settings
+     - P = 8 and K = 15 are set for every corner. The model bench fails when the set P is more than 2%
+       noisier than the corner's best (0.1% at ss_cold).
+     - ``model``: ``segment_periods``, ``best_segment_periods``; the datasheet build fails when the
+       corners disagree.
+   * - 34
+     - The datasheet had no pd pin, no rule for the host around power-down and no energy of a
+       measurement.
+     - low: records
+     - The datasheet gives the pd pin, that the host holds the sequencer in reset while pd is high, the
+       power-down current, the wake time and the energy of one 100 ms measurement with its wake.
+     - datasheet build (``make datasheet``) and its tests.
+   * - 35
+     - At pd entry d_p reaches 3.49 V and d_n -0.13 V for a moment, because the kick plates move before
+       the park switches have pulled the nodes to their rails.
+     - low: junction stress
+     - None: 0.19 V past avdd and 0.13 V below avss forward a junction far below its turn-on, for a
+       moment, and the nodes end at their rails.
+     - ``power_down``: ``state_failures`` and ``avdd_na`` after the nodes settle.
+   * - 36
+     - vg and vint float in power-down with Cint shorted, and no wake case held power-down long enough for
+       them to drift on their leakage.
+     - low: wake
+     - The wake case of the startup bench holds pd high for 2 ms before it falls.
+     - ``startup``: ``wake_periods`` (``wake``) at every corner and in ``make crossings``.

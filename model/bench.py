@@ -18,10 +18,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MEASUREMENT = 0.1            # s
 SEGMENT_PERIODS = range(1, 17)   # legal P of the sequencer
 CYCLES_MAX = 255                 # legal K
+# The datasheet's P, one for every corner, since the host cannot know its corner. Noise is flat from
+# P = 6 to 8; P = 8 is the best at tt and ff_hot and within 0.2% of the best at ss_cold. The bench fails
+# when this P is more than SETTING_MARGIN noisier than the corner's own best.
+SEGMENT_SETTING = 8
+SETTING_MARGIN = 1.02
 # P and K are sized for this mean period of a full-scale cycle at the slowest corner, so that every
 # corner picks them from the same table. The bench fails when its own estimate of that period is
-# longer (the scan of the second charge budget estimated 129 us).
-SLOWEST_PERIOD = 132e-6
+# longer (it gives 130 to 133 us at the three corners).
+SLOWEST_PERIOD = 135e-6
 MEASUREMENT_TIMES = (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0)
 CAP_FACTOR = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}   # the kit's cap_cmim corners
 SLOWEST_CURRENT_MARGIN = 1.05
@@ -180,7 +185,10 @@ def simulate(env, cpu):
     error_bottom, error_top = virtual_ground_errors(ramp["vg_error_bottom"], ramp["vg_error_top"])
 
     loop, cpu["loop"] = spice.run("loop", dict(values, CINT=caps["cint"], OTA_SUM=ota_noise_sum(netlist_text)),
-                                  folder, ["ota_current", "offset_vcm", "offset_inp"])
+                                  folder, ["ota_current", "offset_vcm", "offset_inp", "slew_sink", "slew_source"])
+    if min(loop["slew_sink"], loop["slew_source"]) <= 0:
+        raise spice.SimulationError(f"the OTA's output current at 0.2 V off balance has the wrong sign: sink "
+                                    f"{loop['slew_sink']:g} A, source {loop['slew_source']:g} A")
     taus, ota_density = [], []
     for position in ("vcm", "inp"):
         response = spice.read_columns(os.path.join(folder, f"loop_response_{position}.txt"), ["frequency", "gain"])
@@ -208,7 +216,7 @@ def simulate(env, cpu):
         q_offset=0.5 * (abs(pump["dump_fall"]) + abs(pump["dump_rise"])),
         c_load=caps["cl_total"] - caps["cint"], i_sink=pump["ich_sink"], i_source=pump["ich_source"],
         h=h, delay=delay_up + delay_down, r_on=caps["ron"], tau_integrator=max(taus),
-        slew_rate=0.5 * loop["ota_current"] / caps["cl_total"],
+        slew_rate=min(loop["slew_sink"], loop["slew_source"]) / caps["cl_total"],
         couplings={phase: sum(caps[f"couple_{net}"] for net, where in phases.items() if where in (phase, "both"))
                    for phase in ("reference", "signal")},
         c_gate_n=caps["cgate_n"], c_gate_p=caps["cgate_p"],
@@ -285,6 +293,17 @@ def choose_segment_periods(totals):
     return min(totals, key=lambda periods: (totals[periods], periods))
 
 
+def check_setting(totals, setting, margin=SETTING_MARGIN):
+    """The best P of {P: total}, after checking that the set P is no more than margin noisier."""
+    best = choose_segment_periods(totals)
+    if setting not in totals:
+        raise ValueError(f"no noise figure for the set P = {setting}")
+    if totals[setting] > margin * totals[best]:
+        raise ValueError(f"the set P = {setting} gives {totals[setting] * 1e6:.3f} uV, more than {margin:g} times "
+                         f"the {totals[best] * 1e6:.3f} uV of P = {best}")
+    return best
+
+
 def shortest_half(parameters):
     """Shortest high half of a measurement, the plate on its source: the signal phase at the lowest
     input, the reference or the offset phase."""
@@ -313,7 +332,12 @@ def evaluate(parameters, spectra, transistor_periods, cap_kind):
         count = cycles_within(periods)
         found, worst_input = oscillator.worst_noise(p, spectra, periods, count)
         by_segment[periods] = {"cycles": count, "terms": found, "worst_input": worst_input}
-    periods = choose_segment_periods({key: value["terms"]["total"] for key, value in by_segment.items()})
+    try:
+        best_periods = check_setting({key: value["terms"]["total"] for key, value in by_segment.items()},
+                                     SEGMENT_SETTING)
+    except ValueError as error:
+        raise spice.SimulationError(str(error)) from None
+    periods = SEGMENT_SETTING
     cycles, terms, worst_input = (by_segment[periods][key] for key in ("cycles", "terms", "worst_input"))
     _, cycle_time = oscillator.cycle_of(p, periods, p.v_ref)
 
@@ -340,7 +364,7 @@ def evaluate(parameters, spectra, transistor_periods, cap_kind):
         "gain_offset_error_pct": oscillator.worst([(r - v) / p.v_ref * 100 for r, v in zip(readings, oscillator.INPUTS)]),
         "model_offset_period": model_offset, "model_signal_period": model_signal,
         "period_errors_pct": period_errors, "period_error_pct": oscillator.worst(period_errors),
-        "periods": periods, "cycles": cycles, "cycle_time": cycle_time, "slowest_period": slowest_period,
+        "periods": periods, "best_periods": best_periods, "cycles": cycles, "cycle_time": cycle_time, "slowest_period": slowest_period,
         "measurement_time": cycles * cycle_time,
         "measurement_time_slowest": cycles * periods * len(noise.SEQUENCE) * slowest_period,
         "terms": terms, "worst_input": worst_input,
@@ -366,6 +390,8 @@ def report(env, parameters, spectra, measured, transistor_periods, result, cpu):
         ("gain_offset_error_pct", result["gain_offset_error_pct"]),
         ("segment_periods", result["periods"]),
         ("cycles", result["cycles"]),
+        ("best_segment_periods", result["best_periods"]),
+        ("best_segment_noise_uv", result["by_segment"][result["best_periods"]]["terms"]["total"] * 1e6),
         ("measurement_ms", result["measurement_time"] * 1e3),
         ("measurement_slowest_ms", result["measurement_time_slowest"] * 1e3),
         ("slowest_period_us", result["slowest_period"] * 1e6),
@@ -397,6 +423,9 @@ def report(env, parameters, spectra, measured, transistor_periods, result, cpu):
         ("quantisation_step_ns", 1e9 / (parameters.clock * parameters.clock_edges)),
         ("h_mv", parameters.h * 1e3), ("delay_us", parameters.delay * 1e6), ("ron_kohm", parameters.r_on / 1e3),
         ("tau_integrator_ns", parameters.tau_integrator * 1e9),
+        ("slew_v_per_us", parameters.slew_rate * 1e-6),
+        ("slew_sink_ua", measured["loop"]["slew_sink"] * 1e6),
+        ("slew_source_ua", measured["loop"]["slew_source"] * 1e6),
         ("cvg_pf", parameters.c_vg * 1e12),
         ("vg_error_bottom_mv", parameters.vg_error_bottom * 1e3), ("vg_error_top_mv", parameters.vg_error_top * 1e3),
         ("q_virtual_ground_fc", errors.virtual_ground_charge(parameters.c_vg, parameters.vg_error_bottom,
@@ -411,7 +440,7 @@ def report(env, parameters, spectra, measured, transistor_periods, result, cpu):
         "parameters": {key: value for key, value in vars(parameters).items()},
         "spectra": {key: [float(x) for x in value] for key, value in vars(spectra).items()},
         "measured": measured,
-        "segment_periods": result["periods"], "cycles": result["cycles"],
+        "segment_periods": result["periods"], "cycles": result["cycles"], "best_segment_periods": result["best_periods"],
         "slowest_period_s": result["slowest_period"], "slowest_period_budget_s": SLOWEST_PERIOD,
         "measurement_s": result["measurement_time"], "measurement_slowest_s": result["measurement_time_slowest"],
         "half_period_min_s": result["half_period_min"], "half_period_taus": result["half_period_taus"],

@@ -10,7 +10,7 @@ xnetwork avdd avss vg vint osc_hv rst rst_b integrator_network
 
 * feedback and offset capacitors, Metal5 plate on the driven side
 xcint vg vint cap_cmim w=54.7u l=54.7u                        ; 4.5 pF, the vint step at 3.6 V stays inside the OTA's swing
-xcoff vg osc_hv cap_cmim w=18.4u l=18.4u                       ; 0.51 pF, the shortest half period keeps 12 tau_s
+xcoff vg osc_hv cap_cmim w=18.75u l=18.75u                     ; 0.53 pF, the shortest half period keeps 12 tau_s
 
 * Output load, 64 pF in units under the kit's 5625 um2 limit per MIM. The OTA gm reaches
 * 0.56 mS at ss_cold, and this load keeps the crossover near 1 MHz at a feedback factor of 0.8.

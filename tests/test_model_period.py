@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model import errors, noise, oscillator  # noqa: E402
-from model.bench import (choose_segment_periods, cycles_within, mean_period, ramp_schedule,  # noqa: E402
+from model.bench import (check_setting, choose_segment_periods, cycles_within, mean_period, ramp_schedule,  # noqa: E402
                          slowest_parameters, virtual_ground_errors)
 from model.spice import SimulationError, read_results  # noqa: E402
 
@@ -100,6 +100,20 @@ def test_segment_choice_takes_the_lowest_noise_in_either_order():
     assert choose_segment_periods({12: 3.7e-6, 9: 3.7e-6}) == 9
     with pytest.raises(ValueError):
         choose_segment_periods({})
+
+
+def test_set_segment_length_within_its_margin_of_the_best():
+    assert check_setting({6: 2.30e-6, 8: 2.31e-6}, 8, 1.02) == 6
+    assert check_setting({8: 2.31e-6, 6: 2.30e-6}, 8, 1.02) == 6
+    assert check_setting({6: 2.40e-6, 8: 2.31e-6}, 8, 1.02) == 8
+    with pytest.raises(ValueError, match="more than 1.02 times"):
+        check_setting({6: 2.30e-6, 8: 2.40e-6}, 8, 1.02)
+    with pytest.raises(ValueError, match="more than 1.02 times"):
+        check_setting({8: 2.40e-6, 6: 2.30e-6}, 8, 1.02)
+    with pytest.raises(ValueError, match="no noise figure"):
+        check_setting({6: 2.30e-6, 7: 2.31e-6}, 8, 1.02)
+    with pytest.raises(ValueError):
+        check_setting({}, 8, 1.02)
 
 
 def test_slowest_parameters_scale_caps_avdd_and_current():

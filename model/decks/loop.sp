@@ -25,10 +25,17 @@ xint avdd_int 0 vcm vg vint osc_hv 0 avdd ib_ota integrator
 * resonates with Cint near 2 Hz, far below the band that is used.
 lfb vg vint 1g
 
+* holds vint, and vg with it through lfb, off vcm for the OTA's largest output current; open, 1 TOhm,
+* until the end
+rhold vint vint_h 1e12 noisy=0
+vhold vint_h vcm dc 0
+
 * loads on vg and vint, the pump steering input tied low
 xsampler avdd 0 inp refp vcm vg s_in s_in_b s_ref s_ref_b s_cm s_cm_b sampler
 xpump avdd 0 0 0 vg vcm vbp_pump vcp_pump vbn_pump vcn_pump osc_hv charge_pump
-xcmp avdd 0 vint vcm ib_cmp 0 cmp comparator
+* The comparator is held in reset: running, with vint on vcm it has three operating points, and at
+* ss_cold Newton found none and the transient fallback left vint 0.43 V off vcm.
+xcmp avdd 0 vint vcm ib_cmp avdd cmp comparator
 
 * plate selects, on vcm first
 vs_in s_in 0 0
@@ -73,6 +80,18 @@ foreach position vcm inp
   @OTA_SUM@
   wrdata @DIR@/loop_noise_{$position}.txt total ota
 end
+
+* the OTA's largest output current, which slews vint after a dump: vg 0.2 V above vcm makes it sink,
+* 0.2 V below makes it source
+alter rhold = 1
+alter vhold dc = 0.2
+op
+let slew_sink = -i(vhold)
+echo "result slew_sink = $&slew_sink"
+alter vhold dc = -0.2
+op
+let slew_source = i(vhold)
+echo "result slew_source = $&slew_source"
 
 quit 0
 .endc

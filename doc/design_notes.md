@@ -412,3 +412,29 @@ distance, and the deck fails if a crossing comes after its half has ended.
 a stop at the 37th osc rise. With one-period segments and a stop at the 19th rise it takes 302 s, also
 loaded, and reads 0.029% at tt against 0.038% before.
 
+
+**Settling at the ff, 3.0 V, 85 C, bcs crossing.** With Coff 0.51 pF the shortest half period there was
+11.92 τs (ss at 85 C: 12.03). The scan had held g, vg's share of the plate's distance, at its tt value,
+and at ff_hot g is 0.41 and not 0.31, which lengthens τs by about 6%. Coff is now 0.53 pF (18.75 µm
+square), which lengthens every half period by about 4%: the convert bench reads 12.25 τs at that
+crossing. The model's estimate of the slowest mean period rose to 131.5 to 134 µs, so P and K are sized
+for 135 µs.
+
+**The model's loop deck at ss_cold.** The sign-off of the resized circuit failed at ss_cold with a model
+noise of 5.9 µV and a nonlinearity of 45,727 ppm. The model's loop deck had the same fault as the loop
+bench before it: the running comparator on vint sits inside its hysteresis band, Newton found no
+operating point, and the transient fallback left vint 0.43 V below vcm with the integrator's time
+constant at 110 µs. The deck now holds the comparator in reset as the loop bench does, and each
+operating point converges on Newton.
+
+**One P for every corner.** With Coff 0.53 pF the corners chose different segment lengths, P = 6 at
+ss_cold and 8 at tt and ff_hot, and the datasheet build stopped on the disagreement. Noise is flat from
+P = 6 to 8 (2.303 and 2.306 µV at ss_cold), and a host cannot know its corner, so P = 8 with K = 15 is
+set for every corner and the bench checks it against the corner's own best.
+
+**The OTA slews after each dump.** The folded cascode's largest output current is that of its folding
+branches, about 5 µA (4.8 µA sourcing and 5.0 µA sinking at tt, with vint held 0.2 V off vcm). Into the
+64 pF on vint and Cint that is 0.069 V/µs, so the 0.39 V step of a dump takes about 6 µs, and vg is
+back within 1 mV after about 10 µs. The model had taken half the OTA's supply current for the slew, 5 to
+6 times too fast. It now reads the current from its loop deck. The settling term does not move, since
+a half period lasts at least 39 µs, and the nonlinearity stays at about 1 ppm.

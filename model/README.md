@@ -60,16 +60,17 @@ step of d·T or (1 − d)·T with a chance equal to its length, so its error var
 
 ## Segment length and cycle count
 
-The model chooses P, the periods a segment, and K, the cycles a measurement. K is the largest that
-fits six segments of P periods K times into 100 ms when the mean period is 165 us, and never more
-than 255. The bench estimates the slowest corner's mean period at full scale from its own parameters,
-with every MIM at wcs, avdd at 3.6 V and the charge current 5% low, and fails when the estimate is
-longer than 165 us (it gives 159 to 162 us at the three corners). P is then the one of 1 to 16 with
-the lowest noise at the worse end of the input range, the smaller P on a tie. Because K comes from a
-fixed period and not from the corner, every corner evaluates the same table of P and K, and at tt,
-ss_cold and ff_hot the model picks P = 5 and K = 20 (P = 4 comes within 0.8%). K·P·6 periods of
-165 µs nearly fill 100 ms only at some P, which makes the table jagged. The
-convert bench runs P = 2 for its own short measurement, which does not change this choice.
+The datasheet gives one P, the periods a segment, and one K, the cycles a measurement, for every
+corner, since a host cannot know its corner. K is the largest that fits six segments of P periods K
+times into 100 ms when the mean period is `SLOWEST_PERIOD` (135 µs), and never more than 255. The bench
+estimates the slowest corner's mean period at full scale from its own parameters, with every MIM at wcs,
+avdd at 3.6 V and the charge current 5% low, and fails when the estimate is longer (it gives 131.5 to
+134 µs at the three corners). P is the set `SEGMENT_SETTING`, 8, so K is 15. The bench also evaluates
+every P of 1 to 16 with its K and finds the one with the lowest noise at the worse end of the input
+range (`best_segment_periods`, the smaller P on a tie). It fails when the set P is more than 2% noisier
+than that best. Noise is flat from P = 6 to 8: P = 8 is the best at tt and ff_hot, and at ss_cold P = 6
+is 0.1% lower. Left to itself, each corner would pick its own P and the datasheet would have none to
+state. The convert bench runs P = 1 for its own short measurement, which does not change this choice.
 
 ## model.json
 
@@ -82,14 +83,14 @@ The bench writes `model.json` into its run folder.
 | `spectra` | the pump, OTA and comparator noise densities that the noise terms integrate |
 | `measured` | the raw results of each deck, with the comparator's ramp rate, h, the two delays, the integrator's time constants and the plate's fits (`plate`) |
 | `half_period_min_s`, `half_period_taus` | the shortest high half of a measurement, and in plate time constants |
-| `segment_periods`, `cycles` | P and K as chosen |
-| `slowest_period_s`, `slowest_period_budget_s` | the slowest corner's mean period as estimated here, and the 165 us that K is sized for |
+| `segment_periods`, `cycles`, `best_segment_periods` | the set P and its K, and the P with the lowest noise at this corner |
+| `slowest_period_s`, `slowest_period_budget_s` | the slowest corner's mean period as estimated here, and the 135 µs that K is sized for |
 | `measurement_s`, `measurement_slowest_s` | length of one measurement here, and at the slowest corner's estimated periods |
 | `noise_uv` | every noise term and the total, µV rms at the worse end of the input range, `noise_worst_input_v` |
 | `noise_per_phase_uv` | the same divided by √2, the per-phase figure of the plan's combination |
 | `noise_by_measurement_time_uv` | the terms for measurements of 10 ms to 1 s with the same P |
-| `noise_by_segment_periods` | for P = 1 to 16, K, the worse input and every noise term, from which P is chosen |
-| `stretch_options` | total noise of a few changes toward the 2 µV stretch row (Cs and Cint, the charge current and its noise, the count clock), each at the chosen P with K at its own slowest period (`stretch.py`) |
+| `noise_by_segment_periods` | for P = 1 to 16, K, the worse input and every noise term, against which the set P is checked |
+| `stretch_options` | total noise of a few changes toward the 2 µV stretch row (Cs and Cint, the charge current and its noise, the count clock), each at the set P with K at its own slowest period (`stretch.py`) |
 | `inputs_v`, `readings_v`, `deviation_ppm`, `nonlinearity_ppm` | the 53 inputs, the converted values before calibration and the deviation after two-point calibration at -2 and 50 mV |
 | `model_period_s` | the model's signal period at each of the 53 inputs |
 | `transistor_period_s`, `model_period_check_s`, `period_error_pct` | offset and 50 mV periods of the transistor run and of the model, and their difference |
