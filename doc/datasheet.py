@@ -449,6 +449,7 @@ def build_datasheet(build, out):
         "conversion_table": conversion_table(cycles),
         "startup_text": startup_text(readout_specs, values["readout"]),
         "segment_text": segment_text(models, periods, repeats),
+        "segment_p": str(periods),
         "parameter_table": parameter_table(models),
         "noise_table": noise_table(models),
         "period_table": period_table(models),
@@ -538,7 +539,7 @@ def largest_term(model):
 
 def segment_text(models, periods, repeats):
     slowest = max(model["measurement_slowest_s"] for model in models.values())
-    return (f"The model chooses P = {periods} and K = {repeats}, so a measurement of {6 * periods * repeats} "
+    return (f"The host sets P = {periods} and K = {repeats}, so a measurement of {6 * periods * repeats} "
             f"periods ({2 * periods * repeats} a phase) takes {slowest * 1e3:.1f} ms at the slowest corner "
             f"(every MIM at wcs, avdd 3.6 V and a charge current 5% low).")
 
@@ -551,7 +552,8 @@ def startup_text(specs, values):
     numbers = [value for _, value, _ in rows]
     corners = sorted({corner_of(where) for where, _, _ in rows}, key=CORNERS.index)
     return (f"{min(numbers):.2f} to {worst(numbers, spec):.2f} periods after the last of its supplies and iref "
-            f"arrives, over four cases (all together, iref 200 µs late, dvdd 200 µs late, and a wake from pd) at "
+            f"arrives, over four cases (all together, iref 200 µs late, dvdd 200 µs late, and a wake after "
+            f"2 ms of power-down) at "
             f"{', '.join(corners)} (startup bench, transistors).")
 
 

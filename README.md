@@ -2,11 +2,13 @@
 
 This is a thermopile readout IP for IHP SG13G2. A modified Martin relaxation oscillator on sg13_hv
 devices (avdd 3.0 to 3.6 V, -20 to 85 C) turns a -2 mV to 50 mV thermopile voltage into the period of
-a square wave. An inverting integrator sums three charges at its virtual ground: a switched 50 nA
-charge current, the offset charge Coff·avdd and the charge Cs·V of a 20 pF sampling capacitor whose
-plate moves between vcm and the selected input. A comparator with ±50 mV hysteresis closes the loop.
-A SystemVerilog sequencer steps the sampler through offset, reference and signal segments, so that
-the three-signal ratio Vx = Vref·(Tx − Toff)/(Tref − Toff) cancels gain and offset.
+a square wave. An inverting integrator sums three charges at its virtual ground: a switched 55 nA
+charge current, the offset charge Coff·avdd (Coff 0.53 pF) and the charge Cs·V of a 22 pF sampling
+capacitor whose plate moves between vcm and the selected input, into Cint of 4.5 pF. A comparator with
+hysteresis closes the loop. A SystemVerilog sequencer steps the sampler through offset,
+reference and signal segments and counts each period on both edges of its 10 MHz clock, so that the
+three-signal ratio Vx = Vref·(Tx − Toff)/(Tref − Toff) cancels gain and offset. A pin pd (dvdd, high =
+power-down) turns every current off.
 
 The datasheet, with every row by corner and the main curves, is `doc/datasheet.md`. `make datasheet`
 writes it from the last sign-off run.
@@ -23,24 +25,29 @@ writes it from the last sign-off run.
     (dvdd) ─level_up──► switch_driver ◄─────────┤ NOR, source   │
                   bias_ok ┘                ±Ich ┤ and sink      │
                                                 └───────────────┘ osc_hv ─► level_down ─► osc (dvdd)
-    iref ─► bias (mirrors, filtered pump references, bias_ok) ─► ota, comparator, charge_pump
-                                                                   sequencer (SV, dvdd)
+    iref ─► iref_clamp ─► bias (mirrors, filtered pump references, bias_ok, parking) ─► ota, comparator,
+                                                                                      charge_pump
+    pd (dvdd) ─► pd_input ─ run ─► level_up ─► iref_clamp, switch_driver   sequencer (SV, dvdd)
 
 | File | Block |
 |---|---|
-| `spice/bias.sp` | cascode mirrors from iref, pump references with their gate filters, delayed bias_ok |
+| `spice/bias.sp` | cascode mirrors from iref, pump references with their gate filters, delayed bias_ok, parking while iref is absent |
+| `spice/pd_input.sp` | dvdd inverter that turns pd into run, so that a lost dvdd reads as power-down |
+| `spice/iref_clamp.sp` | takes iref from the bias while run is low |
 | `spice/ota.sp` | PMOS-input folded-cascode OTA (drawn, `layout/ota.tcl`) |
 | `spice/integrator.sp` | OTA with Cint, Coff, output load and reset switch (level above) |
 | `spice/comparator.sp` | two-stage comparator with cross-coupled hysteresis and reset (drawn, `layout/comparator.tcl`) |
-| `spice/charge_pump.sp` | osc_hv driver and the steered 50 nA source and sink |
+| `spice/charge_pump.sp` | osc_hv driver and the steered 55 nA source and sink |
 | `spice/sampler.sp` | Cs and its three transmission gates |
 | `spice/switch_driver.sp` | phase decode, break-before-make, reset |
 | `spice/level_up.sp`, `spice/level_down.sp` | dvdd to avdd and back, with the dvdd-loss reset in level_up |
 | `spice/readout.sp` | the top level (level above) |
 | `rtl/segment_sequencer.sv` | segment sequencer on osc, run in the analog benches through d_cosim with Icarus |
-| `rtl/period_counter.sv` | period counter on the 10 MHz clock with the three 24-bit phase counts |
+| `rtl/period_counter.sv` | period counter on both edges of the 10 MHz clock with the three 24-bit phase counts |
 | `rtl/sequencer.sv` | top of the logic, wrapping both |
 | `benches/sequencer_tb.sv`, `benches/sequencer_reset_tb.sv` | Icarus testbench against a reference model, and the reset test |
+| `benches/power_down.sp` | the avdd current in power-down and after dvdd is lost, read from a transient |
+| `benches/junctions.py` | checks that every MOS device in the simulated netlists carries its junction areas |
 | `flow/` | the kit's stock OpenROAD flow on the sequencer, and its timing at the slow and fast corners |
 | `model/` | the model of errors and noise, with its block simulations (`model/README.md`) |
 | `doc/datasheet.py` | writes `doc/datasheet.md` and its curves from the last sign-off run |
@@ -50,7 +57,8 @@ writes it from the last sign-off run.
 
 The pump gates see their reference followers through a weak-inversion device of about 1 GΩ and 10 pF,
 so the reference chain's own noise is filtered above about 10 Hz. A switch bypasses the filter while
-bias_ok is low, which is the first 140 µs after iref arrives, so the pump is biased quickly at power-up.
+bias_ok is low, which is the first 89 to 94 µs after iref arrives, so the pump is biased quickly at
+power-up and at wake.
 
 ## Drawn core
 

@@ -438,3 +438,10 @@ branches, about 5 µA (4.8 µA sourcing and 5.0 µA sinking at tt, with vint hel
 back within 1 mV after about 10 µs. The model had taken half the OTA's supply current for the slew, 5 to
 6 times too fast. It now reads the current from its loop deck. The settling term does not move, since
 a half period lasts at least 39 µs, and the nonlinearity stays at about 1 ppm.
+
+**A long power-down.** vg and vint float in power-down, joined by the shorted Cint. The wake case of the
+startup bench now holds pd high for 2 ms from power-up. At ff_hot vint rests at 0.32 V through it, and
+after pd falls the OTA has it back at vcm within 30 µs, long before bias_ok; the wake takes 2.20 periods
+there, as with the 100 µs of power-down before (startup bench at ff_hot, schematic with the drawn OTA and
+comparator). The longer case adds about 2 ms of simulated time to the bench, whose time limit is now 20
+minutes.
