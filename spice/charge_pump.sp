@@ -1,4 +1,4 @@
-* Charge pump: osc_hv driver and the steered 50 nA source and sink
+* Charge pump: osc_hv driver and the steered 55 nA source and sink
 
 .subckt charge_pump avdd avss cmp rst vg vcm vbp_pump vcp_pump vbn_pump vcn_pump osc_hv
 
