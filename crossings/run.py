@@ -2,6 +2,7 @@
 those named) and writes doc/crossings.md from the tables that signoff leaves."""
 
 import os
+import re
 import subprocess
 import sys
 
@@ -54,7 +55,8 @@ def report(name, conditions):
             lines.append(handle.read().strip())
     else:
         lines.append("No table was written.")
-    failed = [line for line in output if "error" in line.lower() or "stop" in line.lower()]
+    # whole words, so that a figure such as error_pct_fs is not taken for an error
+    failed = [line for line in output if re.search(r"\b(error|stop)\b", line, re.IGNORECASE)]
     if failed:
         lines += ["", "Errors reported:", ""] + [f"    {line}" for line in failed]
     return "\n".join(lines)
@@ -77,12 +79,19 @@ def main(chosen):
         print(f"{name}: exited with {process.returncode}")
         status = status or process.returncode
 
+    write_report()
+    return status
+
+
+def write_report():
     sections = [HEADER.format(benches=", ".join(BENCHES))]
     sections += [report(name, conditions) for name, conditions, *_ in CASES]
     with open(os.path.join("doc", "crossings.md"), "w") as handle:
         handle.write("\n\n".join(sections) + "\n")
-    return status
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] == ["--report"]:
+        write_report()
+        sys.exit(0)
     sys.exit(main(sys.argv[1:]))

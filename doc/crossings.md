@@ -5,87 +5,132 @@ shortest bench runs once at the crossings that the specification's ranges allow 
 holds. The figures come from schematic simulation, with the OTA and comparator from their extracted
 layout. Each table is the one that `signoff sim` wrote for the case, with every row of those benches.
 
-Benches: bias, bias_loops, loop, comparator, charge_pump, sampler, shifters, startup. The shifter pairing of supplies runs only the benches that use dvdd.
+Benches: bias, bias_loops, loop, comparator, charge_pump, sampler, shifters, startup, power_down, convert. The shifter pairing of supplies runs only the benches that use dvdd.
 
 
 ## ss_hot: ss transistors, wcs passives, 3.0 V, 85 C
 
-`signoff sim signoff/readout.toml bias bias_loops loop comparator charge_pump sampler shifters startup --corner ss_cold --out build/crossings/ss_hot -j 1 --at temp=85` exited with 0.
+`signoff sim signoff/readout.toml bias bias_loops loop comparator charge_pump sampler shifters startup power_down convert --corner ss_cold --out build/crossings/ss_hot -j 1 --samples 0 --at temp=85` exited with 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Integrator OTA phase margin in its integrating configuration (extracted layout) | at least 55 | 90.403 | deg | ss_cold temp=85.0 | 90.403 | 90.403 | met on the schematic |
-| Periods from power-up until the period is within 1% of its steady value (transistors) | at most 3 | 2.3142 | periods | ss_cold temp=85.0 | 1.0433 | 2.3142 | met on the schematic |
+| Converted Vx error after the three-signal ratio, before calibration, typical corner (transistors) | at most 1.5 | 0.020954 | % | ss_cold temp=85.0 | 0.020954 | 0.020954 | met on the schematic |
+| Converted Vx error after the three-signal ratio, before calibration, every corner (transistors) | at most 1.5 | 0.020954 | % | ss_cold temp=85.0 | 0.020954 | 0.020954 | met on the schematic |
+| Integrator OTA phase margin in its integrating configuration (extracted layout) | at least 55 | 90.008 | deg | ss_cold temp=85.0 | 90.008 | 90.008 | met on the schematic |
+| Periods from power-up until the period is within 1% of its steady value (transistors) | at most 3 | 2.1773 | periods | ss_cold temp=85.0 | 2.1266 | 2.1773 | met on the schematic |
+| Mean avdd current while converting, typical corner (transistors) | at most 300 | 57.053 | uA | ss_cold temp=85.0 | 57.053 | 57.053 | met on the schematic |
 | Level shifter outputs that miss their rail in 200 ns, ss, -20 C, avdd 3.6 V, dvdd 1.08 V | at most 0 | 0 | count | ss_cold dvdd=1.08 temp=85.0 vdd=3.6 | 0 | 0 | met on the schematic |
-| Start-up in periods at ss, -20 C, avdd 3.6 V, dvdd 1.08 V | at most 3 | 2.3596 | periods | ss_cold dvdd=1.08 temp=85.0 vdd=3.6 | 1.0398 | 2.3596 | met on the schematic |
-| Integrator OTA transconductance at 1 kHz, a copy with its output held at vcm and a 4 uA bench bias | at least 0.38 | 0.3939 | mS | ss_cold temp=85.0 | 0.3939 | 0.3939 | met on the schematic |
-| Lowest phase margin of the local loops of the bias block (pump reference followers, iref cascode) | at least 60 | 70.51 | deg | ss_cold temp=85.0 | 70.51 | 70.51 | met on the schematic |
-| Pump gate held by its filter 10 us after bias_ok, against its settled reference (about 0.45% of Ich a mV) | at most 1 | 0.164 | mV | ss_cold temp=85.0 | 0.164 | 0.164 | met on the schematic |
-| White noise of the charge current between 1 and 10 kHz over its shot noise 2qIch, worse of source and sink (estimate from .noise) | at most 0.3 | 0.24221 |  | ss_cold temp=85.0 | 0.24221 | 0.24221 | met on the schematic |
-| Comparator hysteresis, half the threshold difference | at least 30 | 60.19 | mV | ss_cold temp=85.0 | 60.19 | 60.19 | met on the schematic |
+| Start-up in periods at ss, -20 C, avdd 3.6 V, dvdd 1.08 V | at most 3 | 2.2107 | periods | ss_cold dvdd=1.08 temp=85.0 vdd=3.6 | 2.166 | 2.2107 | met on the schematic |
+| Mean avdd current while converting, second charge budget, typical corner (transistors) | at most 60 | 57.053 | uA | ss_cold temp=85.0 | 57.053 | 57.053 | met on the schematic |
+| Integrator OTA transconductance at 1 kHz, a copy with its output held at vcm and a 4 uA bench bias | at least 0.38 | 0.39044 | mS | ss_cold temp=85.0 | 0.39044 | 0.39044 | met on the schematic |
+| Lowest phase margin of the local loops of the bias block (pump reference followers, iref cascode) | at least 60 | 70.573 | deg | ss_cold temp=85.0 | 70.573 | 70.573 | met on the schematic |
+| Pump gate held by its filter 10 us after bias_ok, against its settled reference (about 0.45% of Ich a mV) | at most 1 | 0.357 | mV | ss_cold temp=85.0 | 0.357 | 0.357 | met on the schematic |
+| White noise of the charge current between 1 and 10 kHz over its shot noise 2qIch, worse of source and sink (estimate from .noise) | at most 0.3 | 0.24033 |  | ss_cold temp=85.0 | 0.24033 | 0.24033 | met on the schematic |
+| Comparator hysteresis, half the threshold difference | at least 30 | 57.486 | mV | ss_cold temp=85.0 | 57.486 | 57.486 | met on the schematic |
+| Shortest half period in units of the sampler's time constant through the 100 kOhm source, fitted on the plate | at least 12 | 12.363 | tau | ss_cold temp=85.0 | 12.363 | 12.363 | met on the schematic |
 | Worst sampler switch resistance over 1.15 to 1.30 V | at most 2 | 1.0885 | kOhm | ss_cold temp=85.0 | 1.0885 | 1.0885 | met on the schematic |
 | Smallest gap between the vcm switch and an input switch | at least 10 | 55.3 | ns | ss_cold temp=85.0 | 55.3 | 55.3 | met on the schematic |
+| avdd current in power-down with iref flowing into its clamp, typical corner (transistors) | at most 100 | 23.305 | nA | ss_cold temp=85.0 | 23.305 | 23.305 | met on the schematic |
+| avdd current in power-down with iref flowing into its clamp, junction leakage included (transistors) | at most 1000 | 23.305 | nA | ss_cold temp=85.0 | 23.305 | 23.305 | met on the schematic |
+| avdd current after dvdd is lost while the readout runs, which must end in power-down (transistors) | at most 1000 | 26.146 | nA | ss_cold temp=85.0 | 26.146 | 26.146 | met on the schematic |
+| Power-down states missed after pd and after the loss of dvdd: osc low, bias_ok low, Cint shorted, plate on vcm, iref clamped | at most 0 | 0 | count | ss_cold temp=85.0 | 0 | 0 | met on the schematic |
+| Periods from the fall of pd, with supplies and iref steady, until the period is within 1% of its steady value (transistors) | at most 3 | 2.1773 | periods | ss_cold temp=85.0 | 2.1773 | 2.1773 | met on the schematic |
 
 ## ff_low: ff transistors, bcs passives, 3.0 V, 85 C
 
-`signoff sim signoff/readout.toml bias bias_loops loop comparator charge_pump sampler shifters startup --corner ff_hot --out build/crossings/ff_low -j 1 --at vdd=3.0` exited with 0.
+`signoff sim signoff/readout.toml bias bias_loops loop comparator charge_pump sampler shifters startup power_down convert --corner ff_hot --out build/crossings/ff_low -j 1 --samples 0 --at vdd=3.0` exited with 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Integrator OTA phase margin in its integrating configuration (extracted layout) | at least 55 | 90.091 | deg | ff_hot vdd=3.0 | 90.091 | 90.091 | met on the schematic |
-| Periods from power-up until the period is within 1% of its steady value (transistors) | at most 3 | 2.3031 | periods | ff_hot vdd=3.0 | 1.0102 | 2.3031 | met on the schematic |
+| Converted Vx error after the three-signal ratio, before calibration, typical corner (transistors) | at most 1.5 | 0.023175 | % | ff_hot vdd=3.0 | 0.023175 | 0.023175 | met on the schematic |
+| Converted Vx error after the three-signal ratio, before calibration, every corner (transistors) | at most 1.5 | 0.023175 | % | ff_hot vdd=3.0 | 0.023175 | 0.023175 | met on the schematic |
+| Integrator OTA phase margin in its integrating configuration (extracted layout) | at least 55 | 89.659 | deg | ff_hot vdd=3.0 | 89.659 | 89.659 | met on the schematic |
+| Periods from power-up until the period is within 1% of its steady value (transistors) | at most 3 | 2.1749 | periods | ff_hot vdd=3.0 | 2.093 | 2.1749 | met on the schematic |
+| Mean avdd current while converting, typical corner (transistors) | at most 300 | 57.217 | uA | ff_hot vdd=3.0 | 57.217 | 57.217 | met on the schematic |
 | Level shifter outputs that miss their rail in 200 ns, ss, -20 C, avdd 3.6 V, dvdd 1.08 V | at most 0 | 0 | count | ff_hot dvdd=1.08 vdd=3.0 | 0 | 0 | met on the schematic |
-| Start-up in periods at ss, -20 C, avdd 3.6 V, dvdd 1.08 V | at most 3 | 2.3031 | periods | ff_hot dvdd=1.08 vdd=3.0 | 1.0199 | 2.3031 | met on the schematic |
-| Integrator OTA transconductance at 1 kHz, a copy with its output held at vcm and a 4 uA bench bias | at least 0.38 | 0.40136 | mS | ff_hot vdd=3.0 | 0.40136 | 0.40136 | met on the schematic |
-| Lowest phase margin of the local loops of the bias block (pump reference followers, iref cascode) | at least 60 | 64.152 | deg | ff_hot vdd=3.0 | 64.152 | 64.152 | met on the schematic |
-| Pump gate held by its filter 10 us after bias_ok, against its settled reference (about 0.45% of Ich a mV) | at most 1 | 0.218 | mV | ff_hot vdd=3.0 | 0.218 | 0.218 | met on the schematic |
-| White noise of the charge current between 1 and 10 kHz over its shot noise 2qIch, worse of source and sink (estimate from .noise) | at most 0.3 | 0.24802 |  | ff_hot vdd=3.0 | 0.24802 | 0.24802 | met on the schematic |
-| Comparator hysteresis, half the threshold difference | at least 30 | 56.147 | mV | ff_hot vdd=3.0 | 56.147 | 56.147 | met on the schematic |
+| Start-up in periods at ss, -20 C, avdd 3.6 V, dvdd 1.08 V | at most 3 | 2.1749 | periods | ff_hot dvdd=1.08 vdd=3.0 | 2.1054 | 2.1749 | met on the schematic |
+| Mean avdd current while converting, second charge budget, typical corner (transistors) | at most 60 | 57.217 | uA | ff_hot vdd=3.0 | 57.217 | 57.217 | met on the schematic |
+| Integrator OTA transconductance at 1 kHz, a copy with its output held at vcm and a 4 uA bench bias | at least 0.38 | 0.3971 | mS | ff_hot vdd=3.0 | 0.3971 | 0.3971 | met on the schematic |
+| Lowest phase margin of the local loops of the bias block (pump reference followers, iref cascode) | at least 60 | 64.21 | deg | ff_hot vdd=3.0 | 64.21 | 64.21 | met on the schematic |
+| Pump gate held by its filter 10 us after bias_ok, against its settled reference (about 0.45% of Ich a mV) | at most 1 | 0.21 | mV | ff_hot vdd=3.0 | 0.21 | 0.21 | met on the schematic |
+| White noise of the charge current between 1 and 10 kHz over its shot noise 2qIch, worse of source and sink (estimate from .noise) | at most 0.3 | 0.24605 |  | ff_hot vdd=3.0 | 0.24605 | 0.24605 | met on the schematic |
+| Comparator hysteresis, half the threshold difference | at least 30 | 53.209 | mV | ff_hot vdd=3.0 | 53.209 | 53.209 | met on the schematic |
+| Shortest half period in units of the sampler's time constant through the 100 kOhm source, fitted on the plate | at least 12 | 12.249 | tau | ff_hot vdd=3.0 | 12.249 | 12.249 | met on the schematic |
 | Worst sampler switch resistance over 1.15 to 1.30 V | at most 2 | 0.8174 | kOhm | ff_hot vdd=3.0 | 0.8174 | 0.8174 | met on the schematic |
 | Smallest gap between the vcm switch and an input switch | at least 10 | 38.8 | ns | ff_hot vdd=3.0 | 38.8 | 38.8 | met on the schematic |
+| avdd current in power-down with iref flowing into its clamp, typical corner (transistors) | at most 100 | 25.995 | nA | ff_hot vdd=3.0 | 25.995 | 25.995 | met on the schematic |
+| avdd current in power-down with iref flowing into its clamp, junction leakage included (transistors) | at most 1000 | 25.995 | nA | ff_hot vdd=3.0 | 25.995 | 25.995 | met on the schematic |
+| avdd current after dvdd is lost while the readout runs, which must end in power-down (transistors) | at most 1000 | 29.802 | nA | ff_hot vdd=3.0 | 29.802 | 29.802 | met on the schematic |
+| Power-down states missed after pd and after the loss of dvdd: osc low, bias_ok low, Cint shorted, plate on vcm, iref clamped | at most 0 | 0 | count | ff_hot vdd=3.0 | 0 | 0 | met on the schematic |
+| Periods from the fall of pd, with supplies and iref steady, until the period is within 1% of its steady value (transistors) | at most 3 | 2.1749 | periods | ff_hot vdd=3.0 | 2.1749 | 2.1749 | met on the schematic |
 
 ## ss_bcs: ss transistors, bcs passives, 3.0 V, -20 C
 
-`signoff sim crossings/crossings.toml bias bias_loops loop comparator charge_pump sampler shifters startup --corner ss_bcs --out build/crossings/ss_bcs -j 1` exited with 0.
+`signoff sim crossings/crossings.toml bias bias_loops loop comparator charge_pump sampler shifters startup power_down convert --corner ss_bcs --out build/crossings/ss_bcs -j 1 --samples 0` exited with 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Integrator OTA phase margin in its integrating configuration (extracted layout) | at least 55 | 89.992 | deg | ss_bcs | 89.992 | 89.992 | met on the schematic |
-| Periods from power-up until the period is within 1% of its steady value (transistors) | at most 3 | 2.374 | periods | ss_bcs | 1.0313 | 2.374 | met on the schematic |
+| Converted Vx error after the three-signal ratio, before calibration, typical corner (transistors) | at most 1.5 | 0.032506 | % | ss_bcs | 0.032506 | 0.032506 | met on the schematic |
+| Converted Vx error after the three-signal ratio, before calibration, every corner (transistors) | at most 1.5 | 0.032506 | % | ss_bcs | 0.032506 | 0.032506 | met on the schematic |
+| Integrator OTA phase margin in its integrating configuration (extracted layout) | at least 55 | 89.635 | deg | ss_bcs | 89.635 | 89.635 | met on the schematic |
+| Periods from power-up until the period is within 1% of its steady value (transistors) | at most 3 | 2.2277 | periods | ss_bcs | 2.1612 | 2.2277 | met on the schematic |
+| Mean avdd current while converting, typical corner (transistors) | at most 300 | 56.779 | uA | ss_bcs | 56.779 | 56.779 | met on the schematic |
 | Level shifter outputs that miss their rail in 200 ns, ss, -20 C, avdd 3.6 V, dvdd 1.08 V | at most 0 | 0 | count | ss_bcs dvdd=1.08 vdd=3.6 | 0 | 0 | met on the schematic |
-| Start-up in periods at ss, -20 C, avdd 3.6 V, dvdd 1.08 V | at most 3 | 2.3986 | periods | ss_bcs dvdd=1.08 vdd=3.6 | 1.0295 | 2.3986 | met on the schematic |
-| Integrator OTA transconductance at 1 kHz, a copy with its output held at vcm and a 4 uA bench bias | at least 0.38 | 0.55621 | mS | ss_bcs | 0.55621 | 0.55621 | met on the schematic |
-| Lowest phase margin of the local loops of the bias block (pump reference followers, iref cascode) | at least 60 | 65.492 | deg | ss_bcs | 65.492 | 65.492 | met on the schematic |
-| Pump gate held by its filter 10 us after bias_ok, against its settled reference (about 0.45% of Ich a mV) | at most 1 | 0.152 | mV | ss_bcs | 0.152 | 0.152 | met on the schematic |
-| White noise of the charge current between 1 and 10 kHz over its shot noise 2qIch, worse of source and sink (estimate from .noise) | at most 0.3 | 0.20744 |  | ss_bcs | 0.20744 | 0.20744 | met on the schematic |
-| Comparator hysteresis, half the threshold difference | at least 30 | 48.995 | mV | ss_bcs | 48.995 | 48.995 | met on the schematic |
+| Start-up in periods at ss, -20 C, avdd 3.6 V, dvdd 1.08 V | at most 3 | 2.246 | periods | ss_bcs dvdd=1.08 vdd=3.6 | 2.1878 | 2.246 | met on the schematic |
+| Mean avdd current while converting, second charge budget, typical corner (transistors) | at most 60 | 56.779 | uA | ss_bcs | 56.779 | 56.779 | met on the schematic |
+| Integrator OTA transconductance at 1 kHz, a copy with its output held at vcm and a 4 uA bench bias | at least 0.38 | 0.54474 | mS | ss_bcs | 0.54474 | 0.54474 | met on the schematic |
+| Lowest phase margin of the local loops of the bias block (pump reference followers, iref cascode) | at least 60 | 65.544 | deg | ss_bcs | 65.544 | 65.544 | met on the schematic |
+| Pump gate held by its filter 10 us after bias_ok, against its settled reference (about 0.45% of Ich a mV) | at most 1 | 0.154 | mV | ss_bcs | 0.154 | 0.154 | met on the schematic |
+| White noise of the charge current between 1 and 10 kHz over its shot noise 2qIch, worse of source and sink (estimate from .noise) | at most 0.3 | 0.20609 |  | ss_bcs | 0.20609 | 0.20609 | met on the schematic |
+| Comparator hysteresis, half the threshold difference | at least 30 | 46.456 | mV | ss_bcs | 46.456 | 46.456 | met on the schematic |
+| Shortest half period in units of the sampler's time constant through the 100 kOhm source, fitted on the plate | at least 12 | 12.836 | tau | ss_bcs | 12.836 | 12.836 | met on the schematic |
 | Worst sampler switch resistance over 1.15 to 1.30 V | at most 2 | 0.69377 | kOhm | ss_bcs | 0.69377 | 0.69377 | met on the schematic |
 | Smallest gap between the vcm switch and an input switch | at least 10 | 32.4 | ns | ss_bcs | 32.4 | 32.4 | met on the schematic |
+| avdd current in power-down with iref flowing into its clamp, typical corner (transistors) | at most 100 | 15.829 | nA | ss_bcs | 15.829 | 15.829 | met on the schematic |
+| avdd current in power-down with iref flowing into its clamp, junction leakage included (transistors) | at most 1000 | 15.829 | nA | ss_bcs | 15.829 | 15.829 | met on the schematic |
+| avdd current after dvdd is lost while the readout runs, which must end in power-down (transistors) | at most 1000 | 18.685 | nA | ss_bcs | 18.685 | 18.685 | met on the schematic |
+| Power-down states missed after pd and after the loss of dvdd: osc low, bias_ok low, Cint shorted, plate on vcm, iref clamped | at most 0 | 0 | count | ss_bcs | 0 | 0 | met on the schematic |
+| Periods from the fall of pd, with supplies and iref steady, until the period is within 1% of its steady value (transistors) | at most 3 | 2.2277 | periods | ss_bcs | 2.2277 | 2.2277 | met on the schematic |
 
 ## ff_wcs: ff transistors, wcs passives, 3.6 V, 85 C
 
-`signoff sim crossings/crossings.toml bias bias_loops loop comparator charge_pump sampler shifters startup --corner ff_wcs --out build/crossings/ff_wcs -j 1` exited with 0.
+`signoff sim crossings/crossings.toml bias bias_loops loop comparator charge_pump sampler shifters startup power_down convert --corner ff_wcs --out build/crossings/ff_wcs -j 1 --samples 0` exited with 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Integrator OTA phase margin in its integrating configuration (extracted layout) | at least 55 | 89.949 | deg | ff_wcs | 89.949 | 89.949 | met on the schematic |
-| Periods from power-up until the period is within 1% of its steady value (transistors) | at most 3 | 2.359 | periods | ff_wcs | 1.02 | 2.359 | met on the schematic |
+| Converted Vx error after the three-signal ratio, before calibration, typical corner (transistors) | at most 1.5 | 0.028879 | % | ff_wcs | 0.028879 | 0.028879 | met on the schematic |
+| Converted Vx error after the three-signal ratio, before calibration, every corner (transistors) | at most 1.5 | 0.028879 | % | ff_wcs | 0.028879 | 0.028879 | met on the schematic |
+| Integrator OTA phase margin in its integrating configuration (extracted layout) | at least 55 | 89.624 | deg | ff_wcs | 89.624 | 89.624 | met on the schematic |
+| Periods from power-up until the period is within 1% of its steady value (transistors) | at most 3 | 2.207 | periods | ff_wcs | 2.1492 | 2.207 | met on the schematic |
+| Mean avdd current while converting, typical corner (transistors) | at most 300 | 57.53 | uA | ff_wcs | 57.53 | 57.53 | met on the schematic |
 | Level shifter outputs that miss their rail in 200 ns, ss, -20 C, avdd 3.6 V, dvdd 1.08 V | at most 0 | 0 | count | ff_wcs dvdd=1.08 vdd=3.6 | 0 | 0 | met on the schematic |
-| Start-up in periods at ss, -20 C, avdd 3.6 V, dvdd 1.08 V | at most 3 | 2.359 | periods | ff_wcs dvdd=1.08 vdd=3.6 | 1.0273 | 2.359 | met on the schematic |
-| Integrator OTA transconductance at 1 kHz, a copy with its output held at vcm and a 4 uA bench bias | at least 0.38 | 0.402 | mS | ff_wcs | 0.402 | 0.402 | met on the schematic |
-| Lowest phase margin of the local loops of the bias block (pump reference followers, iref cascode) | at least 60 | 69.085 | deg | ff_wcs | 69.085 | 69.085 | met on the schematic |
-| Pump gate held by its filter 10 us after bias_ok, against its settled reference (about 0.45% of Ich a mV) | at most 1 | 0.327 | mV | ff_wcs | 0.327 | 0.327 | met on the schematic |
-| White noise of the charge current between 1 and 10 kHz over its shot noise 2qIch, worse of source and sink (estimate from .noise) | at most 0.3 | 0.24739 |  | ff_wcs | 0.24739 | 0.24739 | met on the schematic |
-| Comparator hysteresis, half the threshold difference | at least 30 | 56.81 | mV | ff_wcs | 56.81 | 56.81 | met on the schematic |
+| Start-up in periods at ss, -20 C, avdd 3.6 V, dvdd 1.08 V | at most 3 | 2.207 | periods | ff_wcs dvdd=1.08 vdd=3.6 | 2.1584 | 2.207 | met on the schematic |
+| Mean avdd current while converting, second charge budget, typical corner (transistors) | at most 60 | 57.53 | uA | ff_wcs | 57.53 | 57.53 | met on the schematic |
+| Integrator OTA transconductance at 1 kHz, a copy with its output held at vcm and a 4 uA bench bias | at least 0.38 | 0.39791 | mS | ff_wcs | 0.39791 | 0.39791 | met on the schematic |
+| Lowest phase margin of the local loops of the bias block (pump reference followers, iref cascode) | at least 60 | 69.135 | deg | ff_wcs | 69.135 | 69.135 | met on the schematic |
+| Pump gate held by its filter 10 us after bias_ok, against its settled reference (about 0.45% of Ich a mV) | at most 1 | 0.311 | mV | ff_wcs | 0.311 | 0.311 | met on the schematic |
+| White noise of the charge current between 1 and 10 kHz over its shot noise 2qIch, worse of source and sink (estimate from .noise) | at most 0.3 | 0.24543 |  | ff_wcs | 0.24543 | 0.24543 | met on the schematic |
+| Comparator hysteresis, half the threshold difference | at least 30 | 53.953 | mV | ff_wcs | 53.953 | 53.953 | met on the schematic |
+| Shortest half period in units of the sampler's time constant through the 100 kOhm source, fitted on the plate | at least 12 | 13.864 | tau | ff_wcs | 13.864 | 13.864 | met on the schematic |
 | Worst sampler switch resistance over 1.15 to 1.30 V | at most 2 | 0.58809 | kOhm | ff_wcs | 0.58809 | 0.58809 | met on the schematic |
 | Smallest gap between the vcm switch and an input switch | at least 10 | 37.3 | ns | ff_wcs | 37.3 | 37.3 | met on the schematic |
+| avdd current in power-down with iref flowing into its clamp, typical corner (transistors) | at most 100 | 37.743 | nA | ff_wcs | 37.743 | 37.743 | met on the schematic |
+| avdd current in power-down with iref flowing into its clamp, junction leakage included (transistors) | at most 1000 | 37.743 | nA | ff_wcs | 37.743 | 37.743 | met on the schematic |
+| avdd current after dvdd is lost while the readout runs, which must end in power-down (transistors) | at most 1000 | 30.007 | nA | ff_wcs | 30.007 | 30.007 | met on the schematic |
+| Power-down states missed after pd and after the loss of dvdd: osc low, bias_ok low, Cint shorted, plate on vcm, iref clamped | at most 0 | 0 | count | ff_wcs | 0 | 0 | met on the schematic |
+| Periods from the fall of pd, with supplies and iref steady, until the period is within 1% of its steady value (transistors) | at most 3 | 2.207 | periods | ff_wcs | 2.207 | 2.207 | met on the schematic |
 
 ## shifters: ss transistors, wcs passives, avdd 3.6 V, dvdd 1.08 V, -20 C
 
-`signoff sim signoff/readout.toml shifters startup --corner ss_cold --out build/crossings/shifters -j 1 --at vdd=3.6 --at dvdd=1.08` exited with 0.
+`signoff sim signoff/readout.toml shifters startup power_down --corner ss_cold --out build/crossings/shifters -j 1 --samples 0 --at vdd=3.6 --at dvdd=1.08` exited with 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Periods from power-up until the period is within 1% of its steady value (transistors) | at most 3 | 2.4076 | periods | ss_cold dvdd=1.08 vdd=3.6 | 1.0341 | 2.4076 | met on the schematic |
+| Periods from power-up until the period is within 1% of its steady value (transistors) | at most 3 | 2.2483 | periods | ss_cold dvdd=1.08 vdd=3.6 | 2.2003 | 2.2483 | met on the schematic |
 | Level shifter outputs that miss their rail in 200 ns, ss, -20 C, avdd 3.6 V, dvdd 1.08 V | at most 0 | 0 | count | ss_cold dvdd=1.08 vdd=3.6 | 0 | 0 | met on the schematic |
-| Start-up in periods at ss, -20 C, avdd 3.6 V, dvdd 1.08 V | at most 3 | 2.4076 | periods | ss_cold dvdd=1.08 vdd=3.6 | 1.0341 | 2.4076 | met on the schematic |
+| Start-up in periods at ss, -20 C, avdd 3.6 V, dvdd 1.08 V | at most 3 | 2.2483 | periods | ss_cold dvdd=1.08 vdd=3.6 | 2.2003 | 2.2483 | met on the schematic |
+| avdd current in power-down with iref flowing into its clamp, typical corner (transistors) | at most 100 | 15.381 | nA | ss_cold dvdd=1.08 vdd=3.6 | 15.381 | 15.381 | met on the schematic |
+| avdd current in power-down with iref flowing into its clamp, junction leakage included (transistors) | at most 1000 | 15.381 | nA | ss_cold dvdd=1.08 vdd=3.6 | 15.381 | 15.381 | met on the schematic |
+| avdd current after dvdd is lost while the readout runs, which must end in power-down (transistors) | at most 1000 | 17.42 | nA | ss_cold dvdd=1.08 vdd=3.6 | 17.42 | 17.42 | met on the schematic |
+| Power-down states missed after pd and after the loss of dvdd: osc low, bias_ok low, Cint shorted, plate on vcm, iref clamped | at most 0 | 0 | count | ss_cold dvdd=1.08 vdd=3.6 | 0 | 0 | met on the schematic |
+| Periods from the fall of pd, with supplies and iref steady, until the period is within 1% of its steady value (transistors) | at most 3 | 2.2483 | periods | ss_cold dvdd=1.08 vdd=3.6 | 2.2483 | 2.2483 | met on the schematic |
