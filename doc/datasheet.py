@@ -404,11 +404,22 @@ def describe_run(build):
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(os.path.join(build, "readout", "report.json")),
                                             datetime.timezone.utc)
     try:
-        commit = subprocess.run(["git", "-C", build, "describe", "--always", "--dirty"], check=True,
+        commit = subprocess.run(["git", "-C", build, "describe", "--always"], check=True,
                                 capture_output=True, text=True).stdout.strip()
+        status = subprocess.run(["git", "-C", build, "status", "--porcelain"], check=True,
+                                capture_output=True, text=True).stdout.splitlines()
     except (OSError, subprocess.CalledProcessError):
-        commit = "outside git"
+        return f"`make signoff` outside git, finished {stamp:%Y-%m-%d %H:%M} UTC"
+    # the datasheet's own outputs do not make the run's tree dirty
+    changed = [line[3:] for line in status if not is_output(line[3:])]
+    if changed:
+        commit += "-dirty"
     return f"`make signoff` at commit {commit}, finished {stamp:%Y-%m-%d %H:%M} UTC"
+
+
+def is_output(path):
+    name = os.path.basename(path)
+    return path.startswith("doc/") and (name == "datasheet.md" or (name.startswith("curve_") and name.endswith(".png")))
 
 
 def build_datasheet(build, out):

@@ -252,7 +252,7 @@ run that shows it.
      - After each dump the OTA slews vint with about 5 µA, the current of its folding branches, so vg
        needs about 10 µs to come back within 1 mV. The model took half the OTA's supply, a slew rate 5 to
        6 times too fast, and the notes gave the kick left on the plate as 25 to 31 mV where the resized
-       circuit leaves 122 to 148 mV.
+       circuit leaves 99 to 148 mV.
      - medium: model agreement, nonlinearity
      - The model reads the OTA's largest output current from its loop deck (vint held 0.2 V off vcm) and
        the kick left from the plate. No circuit change: the slew ends within about 6 µs of a half

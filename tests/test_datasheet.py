@@ -139,3 +139,12 @@ def test_power_down_text_fails_on_a_missing_corner():
     del rows["pd_current"]
     with pytest.raises(datasheet.DatasheetError, match="pd_current"):
         datasheet.power_down_text(rows, models)
+
+
+def test_only_the_datasheet_outputs_are_its_own():
+    assert datasheet.is_output("doc/datasheet.md")
+    assert datasheet.is_output("doc/curve_noise.png")
+    assert not datasheet.is_output("doc/datasheet.md.in")
+    assert not datasheet.is_output("doc/ota_layout.png")
+    assert not datasheet.is_output("spice/ota.sp")
+    assert not datasheet.is_output("curve_noise.png")

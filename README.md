@@ -74,90 +74,159 @@ GDS.
 
 | Cell | Area | Wiring capacitance | DRC | LVS |
 |---|---|---|---|---|
-| ota | 6270 µm² (96.2 × 65.2 µm) | 782 fF | 0 errors | match |
-| comparator | 5526 µm² (92.9 × 59.5 µm) | 317 fF | 0 errors | match |
+| ota | 6270 µm² (96.2 × 65.2 µm) | 760 fF | 0 errors | match |
+| comparator | 5209 µm² (87.6 × 59.5 µm) | 295 fF | 0 errors | match |
 
 The largest parts of the OTA's wiring capacitance sit on the gate nets of its sinks and input pair:
-vbn to avss (149 fF) and inm and inp to tail (91 fF each). The input pair's well is tied to its source
+vbn to avss (142 fF) and inm and inp to tail (91 fF each). The input pair's well is tied to its source
 (tail), as in the schematic, and every other well to avdd. The figures in the table come from
 `signoff run signoff/core.toml` in the clean-clone `.ci/run` named under Results, which ended in
 SIGNOFF PASS. Our own script (`layout/rules.py`) finds no LU.b or wide-metal spacing violation in
 either cell.
 
-Phase margin of the integrator OTA, lower of the two plate positions:
+Phase margin of the integrator OTA, lower of the two plate positions, from that run:
 
-| Corner | Schematic, whole integrator (loop) | Extracted OTA alone (ota_loop) | Extracted OTA, whole integrator (loop) |
-|---|---|---|---|
-| tt | 89.9° | 89.99° | 89.94° |
-| ss_cold | 90.05° | 90.06° | 90.09° |
-| ff_hot | 89.83° | 89.91° | 89.87° |
-
-The schematic column is `signoff sim signoff/readout.toml loop --schematic` at the three corners. The
-other two come from the clean-clone `.ci/run`.
+| Corner | Extracted OTA alone (ota_loop) | Extracted OTA, whole integrator (loop) |
+|---|---|---|
+| tt | 89.32° | 89.62° |
+| ss_cold | 89.45° | 89.80° |
+| ff_hot | 89.15° | 89.47° |
 
 ## Results
 
 Unless a row says otherwise, the figures come from the sign-off that `.ci/run` made on a clean clone of
-commit 5b0d42f with an empty HOME, which ended in SIGNOFF PASS for both configurations, and `doc/datasheet.md`, which `make datasheet` wrote from that run,
-holds them by corner with their curves. The OTA and comparator in the readout's benches are their
-Magic extraction with the parallel fingers merged (`make extracted`), and every other block is
-schematic. signoff marks those readout rows "on the schematic", because the benches hold schematic
-blocks too. The model's rows come from the model with parameters from block simulations at each
-corner, the sequencer's from Icarus, and the flow's from the routed sequencer.
+commit 2913c96 with an empty HOME, which ended in SIGNOFF PASS for both configurations, and
+`doc/datasheet.md`, which `make datasheet` wrote from that run, holds them by corner with their curves.
+The OTA and comparator in the readout's benches are their Magic extraction with the parallel fingers
+merged (`make extracted`), and every other block is schematic. signoff marks those readout rows "on the
+schematic", because the benches hold schematic blocks too. The model's rows come from the model with
+parameters from block simulations at each corner, the sequencer's from Icarus, and the flow's from the
+routed sequencer.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | conversion_typical | ≤ 1.5% of full scale | 0.030% | tt |
-| conversion | ≤ 1.5% | 0.030% (tt), 0.022% (ss_cold), 0.029% (ff_hot) | every corner |
-| conversion_mismatch | ≤ 1.5% | 0.028% to 0.044% | tt, 5 samples |
-| nonlinearity | ≤ 150 ppm | below 0.00001 ppm (model) | every corner |
-| noise | ≤ 5 µVrms | 3.73 (tt), 3.31 (ss_cold), 4.23 (ff_hot), model estimate at P = 10, K = 10 | every corner |
-| noise_stretch | ≤ 2 µVrms, printed only | not met, 4.23 at ff_hot | every corner |
-| model_agreement | ≤ 2% | 0.149% (tt), 0.144% (ss_cold), 0.104% (ff_hot) | every corner |
-| supply_current | ≤ 300 µA | 88.3 µA | tt |
-| phase_margin | ≥ 55° | 89.87° to 90.09°, table above | every corner |
-| startup | ≤ 3 periods | 2.35 to 2.38 | every corner, three power-up cases |
-| sequencer_bench | 0 failures | 0 of 5272 checks | Icarus |
+| conversion | ≤ 1.5% | 0.030% (tt), 0.033% (ss_cold), 0.026% (ff_hot) | every corner |
+| conversion_mismatch | ≤ 1.5% | 0.028% to 0.033% | tt, 5 samples |
+| nonlinearity | ≤ 150 ppm | 1.05 (tt), 1.72 (ss_cold), 0.77 (ff_hot), model | every corner |
+| noise | ≤ 5 µVrms | 2.62 (tt), 2.31 (ss_cold), 2.94 (ff_hot), model estimate at P = 8, K = 15 | every corner |
+| noise_stretch | ≤ 2 µVrms, printed only | not met, 2.94 at ff_hot | every corner |
+| model_agreement | ≤ 2% | 0.234% (tt), 0.253% (ss_cold), 0.198% (ff_hot) | every corner |
+| supply_current | ≤ 300 µA | 57.1 µA | tt |
+| phase_margin | ≥ 55° | 89.47° to 89.80°, table above | every corner |
+| startup | ≤ 3 periods | 2.13 to 2.23, the wake included | every corner, four cases |
+| sequencer_bench | 0 failures | 0 | Icarus |
 | sequencer_reset | 0 unknown outputs | 0 | Icarus |
 | flow_routing | 0 violations | 0 | routed sequencer |
-| flow_setup, flow_hold | ≥ 0 ns | 59.62 ns and 0.188 ns | slow and fast, 5% derate |
+| flow_setup, flow_hold | ≥ 0 ns | 29.87 ns and 0.179 ns | slow and fast, 5% derate, both clock edges |
 | latchup_tie_distance, wide_metal_spacing | 0 | 0 and 0 | drawn core |
-| startup_crossing (own) | ≤ 3 periods | 2.41 | ss, -20 C, 3.6 V, dvdd 1.08 V |
+| noise_budget (own) | ≤ 3.0 µVrms | 2.62 (tt), 2.31 (ss_cold), 2.94 (ff_hot), model | every corner |
+| supply_budget (own) | ≤ 60 µA | 57.1 µA | tt |
+| pd_current_typical (own) | ≤ 100 nA | 19.7 nA | tt |
+| pd_current (own) | ≤ 1000 nA | 19.7 (tt), 15.8 (ss_cold), 39.2 (ff_hot) | every corner |
+| dvdd_loss_current (own) | ≤ 1000 nA | 21.5 (tt), 18.4 (ss_cold), 30.6 (ff_hot) | every corner |
+| pd_state (own) | 0 states missed | 0 | every corner |
+| wake (own) | ≤ 3 periods | 2.22 (tt), 2.23 (ss_cold), 2.20 (ff_hot), after 2 ms of power-down | every corner |
+| junction_areas (own) | 0 devices without junction areas | 0 | netlists of the benches |
+| flow_unclocked, flow_unconstrained (own) | 0 | 0 and 0 | routed sequencer |
+| startup_crossing (own) | ≤ 3 periods | 2.25 | ss, -20 C, 3.6 V, dvdd 1.08 V |
 | shifter_crossing (own) | 0 failures | 0, including the dvdd-loss cases | ss, -20 C, 3.6 V, dvdd 1.08 V |
-| ota_gm (own) | ≥ 0.38 mS | 0.402 mS | ff_hot |
-| bias_loop_margin (own) | ≥ 60° | 67.5° (tt), 70.1° (ss_cold), 64.2° (ff_hot) | every corner |
-| pump_gate_capture (own) | ≤ 1 mV | 0.23 (tt), 0.15 (ss_cold), 0.32 (ff_hot) | every corner |
-| charge_current_kappa (own) | ≤ 0.3 | 0.227 (tt), 0.207 (ss_cold), 0.247 (ff_hot) | every corner, from `.noise` |
-| comparator_hysteresis (own) | ≥ 30 mV | 52.8 (tt), 49.8 (ss_cold), 56.0 (ff_hot); extracted alone 52.7, 49.8, 56.0 | every corner |
-| sampler_settling (own) | ≥ 12 τs | 20.6 (tt), 19.0 (ss_cold), 21.1 (ff_hot) | every corner |
+| ota_gm (own) | ≥ 0.38 mS | 0.398 mS | ff_hot |
+| bias_loop_margin (own) | ≥ 60° | 67.5° (tt), 70.2° (ss_cold), 64.2° (ff_hot) | every corner |
+| pump_gate_capture (own) | ≤ 1 mV | 0.22 (tt), 0.24 (ss_cold), 0.31 (ff_hot) | every corner |
+| charge_current_kappa (own) | ≤ 0.3 | 0.225 (tt), 0.206 (ss_cold), 0.245 (ff_hot) | every corner, from `.noise` |
+| comparator_hysteresis (own) | ≥ 30 mV | 50.1 (tt), 47.6 (ss_cold), 52.9 (ff_hot); extracted alone 50.1, 47.6, 52.9 | every corner |
+| sampler_settling (own) | ≥ 12 τs | 13.45 (tt), 12.77 (ss_cold), 13.93 (ff_hot) | every corner |
 | sampler_on_resistance (own) | ≤ 2 kΩ | 0.61 (tt), 0.69 (ss_cold), 0.59 (ff_hot) | every corner |
 | break_before_make (own) | ≥ 10 ns | 34.3 (tt), 38.1 (ss_cold), 32.0 (ff_hot) | every corner |
 
-The four planted faults are caught in the sign-off: crossed cross-coupled gates in the comparator's layout (LVS),
-swapped pull-ups in level_up (shifter_crossing), the fourth Cs unit tied to vcm (noise, 5.38 µV at
-ff_hot in a scratch run of the model bench) and the period counter detecting falling osc edges (sequencer_bench).
+The five planted faults are caught in the sign-off: crossed cross-coupled gates in the comparator's
+layout (LVS), swapped pull-ups in level_up (shifter_crossing), the fourth Cs unit tied to vcm
+(noise_budget, 3.66 µV at ff_hot), the period counter detecting falling osc edges (sequencer_bench) and
+d_p parked at avss instead of avdd in power-down (pd_current, 56.6 µA at ff_hot).
 
-At tt the convert bench reads -2.015, 24.991 and 49.998 mV for inputs of -2, 25 and 50 mV. The offset period is
-about 107 µs and the full-scale period about 147 µs. No select changed while osc was high. The first
-of the three results comes right after a power-up with iref 200 µs late. The convert bench runs
-segments of two periods to keep its transient short, while the model chooses P = 10 and K = 10 for a
-100 ms measurement.
+### Second charge budget
+
+Counting both clock edges, a smaller offset charge and a smaller Cint, with Cs and the charge current
+10% larger, cut the noise of a 100 ms measurement by about 30% at every corner. The OTA's folding
+branches and bias legs, and the comparator's tail, were cut at the same time. The sizes and the scan that
+chose them are in the design notes (`doc/design_notes.md`, sections Model and Second charge budget,
+circuit).
+
+| Size | First budget | Second budget |
+|---|---|---|
+| Coff | 0.60 pF | 0.53 pF |
+| Cint | 6.0 pF | 4.5 pF |
+| Cs | 20 pF | 22 pF |
+| Ich | 50.5 nA | 55.5 nA |
+| count step | 100 ns, rising edges | 50 ns, both edges |
+| P, K | 10, 10 | 8, 15 |
+| bias_ok after iref | 140 to 147 µs | 89 to 94 µs |
+
+Noise of a 100 ms measurement in µVrms, model estimate, term by term. The first budget's figures come
+from the clean-clone sign-off of commit 5b0d42f, the second's from that of 2913c96.
+
+| Term | tt, first | tt, second | ss_cold, first | ss_cold, second | ff_hot, first | ff_hot, second |
+|---|---|---|---|---|---|---|
+| kT/C sampling, source included | 2.00 | 1.73 | 1.75 | 1.52 | 2.30 | 1.99 |
+| OTA | 1.13 | 0.74 | 0.97 | 0.64 | 1.34 | 0.87 |
+| comparator | 1.21 | 0.75 | 1.03 | 0.63 | 1.44 | 0.70 |
+| charge current, white | 1.24 | 0.99 | 1.08 | 0.87 | 1.42 | 1.13 |
+| charge current, flicker | 1.51 | 0.93 | 1.41 | 0.85 | 1.60 | 1.02 |
+| count quantisation | 1.82 | 0.95 | 1.65 | 0.86 | 2.03 | 1.06 |
+| total | 3.73 | 2.62 | 3.31 | 2.31 | 4.23 | 2.94 |
+
+The avdd current while converting at tt fell from 88.3 µA (5b0d42f) to 57.1 µA (2913c96), most of it in
+the OTA (about 76 µA before, about 50 µA now: a 40 µA tail, 2.5 µA folding branches and 1 to 1.5 µA
+bias legs). The goals of 2 µV and 50 µA are not reached. kT/C sets about 1.7 to 2.0 µV, and the
+settling bound at the ff, 3.0 V crossing leaves no room for a shorter period.
+
+### Power-down
+
+pd is a dvdd input, high for power-down. A dvdd inverter (pd_input) turns it into run, which a level_up
+carries to avdd, so a lost dvdd reads as power-down too. With run low the iref clamp takes iref from the
+bias, every mirror and bias node is parked at the rail that keeps its devices off, the bias_ok delay
+capacitor is cleared, Cint is shorted, the plate rests on vcm and osc is low. Nothing draws DC from inp,
+refp or vcm, and iref may keep flowing into its clamp. The host holds the sequencer in reset while pd is
+high.
+
+| Corner | avdd current, pd high | avdd current, dvdd lost | Wake |
+|---|---|---|---|
+| tt | 19.7 nA | 21.5 nA | 2.22 periods |
+| ss_cold | 15.8 nA | 18.4 nA | 2.23 periods |
+| ff_hot | 39.2 nA | 30.6 nA | 2.20 periods |
+
+The currents are read from a transient after the nodes settle (power_down bench), with the junction
+leakage of every device, whose areas `benches/junctions.py` checks in the netlists that the benches
+simulate. A wake is a power-up with the supplies steady. bias_ok rises again about 95 µs after pd falls,
+and the period is within 1% of steady after 2.20 to 2.23 periods, or about 185 µs at tt (startup bench,
+wake case, after 2 ms of power-down). At tt one 100 ms measurement (79.0 ms at P = 8, K = 15) takes
+14.9 µJ from 3.3 V, and the wake before it 35 nJ more.
+
+At tt the convert bench reads -2.015, 24.988 and 49.999 mV for inputs of -2, 25 and 50 mV. The offset
+period is about 83 µs and the full-scale period about 123 µs. No select changed while osc was high. The
+first of the three results comes right after a power-up with iref 200 µs late. The convert bench runs
+segments of one period and stops at the 19th osc rise to keep its transient short, while the host sets
+P = 8 and K = 15 for a 100 ms measurement.
 
 The crossings that no corner holds (ss at 85 C, ff at 3.0 V and 85 C, ss transistors with bcs passives
-and the reverse, and avdd 3.6 V with dvdd 1.08 V) were run once with `make crossings` before the
-sequencer was split, and every row of each block's shortest bench was met there. `doc/crossings.md`
-holds the tables.
+and the reverse, and avdd 3.6 V with dvdd 1.08 V) were run with `make crossings` on the tree of commit 8a079ac,
+whose circuit and benches are those of 2913c96, and every row of each block's shortest bench, the convert bench's and the
+power-down bench's included, was met there. The shortest half period is 12.25 τs at the ff, 3.0 V, 85 C
+crossing and 12.36 τs at ss, 85 C, and the wake takes 2.17 to 2.25 periods. `doc/crossings.md` holds the
+tables.
 
-| Bench | CPU | Note |
+| Bench | Time | Note |
 |---|---|---|
-| whole `.ci/run` | 21.7 minutes on 8 cores, 109 minutes of CPU | clean clone of commit 5b0d42f, empty HOME; the run before, on f817ab4, took 25.9 minutes and 141 minutes of CPU with the same figures |
-| convert | 402 s at tt, alone (`rusage time`, 325,000 iterations); 442 to 635 s inside the loaded sign-off | against a budget of 360 s, not met. About 5 ms of simulated time, to the 37th osc rise |
-| model | 146 to 191 s a corner in the sign-off of 5b0d42f (ngspice; 190 to 247 s in the run before), plus about 7 s of Python | most of it is the transistor run |
-| startup | about 3.5 minutes at each corner | three power-up cases |
-| sequencer | about 26 s, alone | Icarus, 5272 checks and the reset test |
-| flow | about 4.4 minutes, alone | OpenROAD flow on 2 cores and the timing at two corners |
-| loop, ota_loop, bias_loops | a few seconds each | |
-| comparator, charge_pump, bias, sampler, shifters | under a minute each | |
+| whole `.ci/run` | 38.1 minutes on 8 cores | clean clone of commit 2913c96, empty HOME, with other simulations running beside it (load average 10 to 18); the run of 5b0d42f took 21.7 minutes on an otherwise idle machine |
+| convert | 302 s of CPU at tt (`rusage`, 175,000 iterations), measured on commit d20dfdb (Coff 0.51 pF) in a run beside others; 785 s of wall time in the loaded sign-off | against a budget of 360 s. About 2.2 ms of simulated time, to the 19th osc rise |
+| model | 175 to 230 s of ngspice CPU a corner, plus about 7 s of Python | most of it is the transistor run |
+| startup | about 14 minutes a corner in the loaded sign-off | three power-up cases and a wake after 2 ms of power-down |
+| power_down | about 3 minutes a corner in the loaded sign-off | |
+| sequencer | about 2 minutes in the loaded sign-off | Icarus testbench and the reset test |
+| flow | about 8 minutes in the loaded sign-off | OpenROAD flow on 2 cores and the timing at two corners |
+| loop, ota_loop, bias_loops | seconds each | |
+| comparator, charge_pump, bias, sampler, shifters | under 5 minutes each | |
 
 ## Running
 
@@ -182,8 +251,8 @@ configuration in `signoff/`, then the datasheet from that run):
 `make signoff` left in `build/signoff`, and fails if any of them is missing.
 
 Other benches run one at a time with `make BENCH CORNER=tt` (startup, loop, comparator, charge_pump,
-bias, bias_loops, sampler, shifters, rules), and so do `make model CORNER=tt` (the block
+bias, bias_loops, sampler, shifters, power_down, junctions, rules), and so do `make model CORNER=tt` (the block
 simulations, the model and its transistor check), `make sequencer` (the Icarus testbench and reset
 test) and `make flow` (the OpenROAD flow and its timing). `make layout` builds the GDS of the drawn core,
 `make extracted` its merged extraction, `make pictures` the layout pictures, and `make crossings` the
-crossing runs and `doc/crossings.md`, in about 12 minutes on five cores.
+crossing runs and `doc/crossings.md`, in about 40 minutes on five cores.

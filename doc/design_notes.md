@@ -445,3 +445,15 @@ after pd falls the OTA has it back at vcm within 30 µs, long before bias_ok; th
 there, as with the 100 µs of power-down before (startup bench at ff_hot, schematic with the drawn OTA and
 comparator). The longer case adds about 2 ms of simulated time to the bench, whose time limit is now 20
 minutes.
+
+**The resized circuit's figures.** From the clean-clone sign-off of commit 2913c96 (model bench and
+convert bench, schematic with the drawn OTA and comparator). The scan's predictions for the same sizes
+are in the section Model; they differ because the scan held g and the kick left on the plate at their
+first-budget values.
+
+| Corner | noise (µV) | nonlinearity (ppm) | τs (µs) | g | kick left at the edge (mV) | OTA slew current, source and sink (µA) | shortest half (τs) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.62 | 1.05 | 2.98 | 0.34 | 122 | 4.76, 4.97 | 13.45 |
+| ss_cold | 2.31 | 1.72 | 3.16 | 0.29 | 99 | 5.10, 5.32 | 12.77 |
+| ff_hot | 2.94 | 0.77 | 2.82 | 0.41 | 148 | 4.40, 4.59 | 13.93 |
+
