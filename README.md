@@ -219,7 +219,7 @@ tables.
 | Bench | Time | Note |
 |---|---|---|
 | whole `.ci/run` | 38.1 minutes on 8 cores | clean clone of commit 2913c96, empty HOME, with other simulations running beside it (load average 10 to 18); the run of 5b0d42f took 21.7 minutes on an otherwise idle machine |
-| convert | 302 s of CPU at tt (`rusage`, 175,000 iterations), measured on commit d20dfdb (Coff 0.51 pF) in a run beside others; 785 s of wall time in the loaded sign-off | against a budget of 360 s. About 2.2 ms of simulated time, to the 19th osc rise |
+| convert | 329 s of CPU at tt (`rusage` of `signoff sim ... convert --corner tt --samples 0`), measured on commit 21c7d76 in a run beside other simulations; 785 s of wall time in the loaded sign-off | against a budget of 360 s. About 2.2 ms of simulated time, to the 19th osc rise |
 | model | 175 to 230 s of ngspice CPU a corner, plus about 7 s of Python | most of it is the transistor run |
 | startup | about 14 minutes a corner in the loaded sign-off | three power-up cases and a wake after 2 ms of power-down |
 | power_down | about 3 minutes a corner in the loaded sign-off | |
