@@ -4,11 +4,7 @@
 
 * iref input, wide-swing cascode
 xmn_in    n_in     iref     avss   avss sg13_hv_nmos w=20u  l=10u  ng=20  $ 50 nA per 1u finger, the unit of every NMOS mirror
-xmn_inc   iref     inc_gate n_in   avss sg13_hv_nmos w=4u   l=1u   ng=1   $ 250 nA/sq, cascode density
-
-* loop probe for the bias_loops bench, a wire in operation
-vloop_c   vcn      inc_gate 0
-iloop_c   avss     inc_gate 0
+xmn_inc   iref     vcn      n_in   avss sg13_hv_nmos w=4u   l=1u   ng=1   $ 250 nA/sq, cascode density
 
 * OTA and comparator sinks
 xmn_ota   n_ota    iref     avss   avss sg13_hv_nmos w=20u  l=10u  ng=20  $ 20 units, 1 uA
@@ -37,15 +33,11 @@ xmn_vcnb  n_vcn    n_vcn    avss   avss sg13_hv_nmos w=20u  l=1u   ng=4   $ weak
 * turned on. At 210 um the drain voltage moves the current by well under 0.1%.
 xmn_fp    n_fp     iref     avss   avss sg13_hv_nmos w=1u   l=10u  ng=1   $ 1 unit, 50 nA
 xmn_fpc   d_p      vcn      n_fp   avss sg13_hv_nmos w=1u   l=5u   ng=1   $ cascode density
-xmp_rp    d_p      rp_gate  avdd   avdd sg13_hv_pmos w=4.8u l=210u ng=1   $ same as the pump source
+xmp_rp    d_p      vbp_ref  avdd   avdd sg13_hv_pmos w=4.8u l=210u ng=1   $ same as the pump source
 xmp_fol   avss     d_p      vbp_ref vbp_ref sg13_hv_pmos w=20u l=1u ng=4  $ weak inversion, own well against body effect
 xmp_folb  vbp_ref  pu       avdd   avdd sg13_hv_pmos w=10u  l=10u  ng=10  $ 0.5 uA follower bias
 xc_dpu    avdd     d_p      cap_cmim w=31.6u l=31.6u                      $ 1.5 pF to each rail
 xc_dpd    d_p      kick_p   cap_cmim w=31.6u l=31.6u                      $ the lower one on kick_p
-
-* loop probe for the bias_loops bench, a wire in operation
-vloop_p   vbp_ref  rp_gate  0
-iloop_p   avss     rp_gate  0
 
 * PMOS pump gate filter
 * The pump would copy the reference's own noise 1:1, so its gate sees vbp_ref through about
@@ -69,15 +61,11 @@ xmp_vcpc  vcp_pump vcp_pump n_vcp  avdd sg13_hv_pmos w=4u   l=10u  ng=1   $ same
 * Its feed comes straight from the utility mirror, so that it conducts from the moment iref
 * arrives rather than waiting for the PMOS reference. A follower drives vbn_ref.
 xmp_fn    d_n      pu       avdd   avdd sg13_hv_pmos w=1u   l=10u  ng=1   $ half the utility finger, 50 nA
-xmn_rn    d_n      rn_gate  avss   avss sg13_hv_nmos w=2.6u l=385u ng=1   $ same as the pump sink
+xmn_rn    d_n      vbn_ref  avss   avss sg13_hv_nmos w=2.6u l=385u ng=1   $ same as the pump sink
 xmn_fol   avdd     d_n      vbn_ref avss sg13_hv_nmos w=20u  l=1u   ng=4  $ weak inversion, low gate-source drop
 xmn_folb  vbn_ref  iref     avss   avss sg13_hv_nmos w=10u  l=10u  ng=10  $ 10 units, 0.5 uA follower bias
 xc_dnu    kick_n   d_n      cap_cmim w=31.6u l=31.6u                      $ 1.5 pF to each rail, as on d_p, the upper one on kick_n
 xc_dnd    d_n      avss     cap_cmim w=31.6u l=31.6u
-
-* loop probe for the bias_loops bench, a wire in operation
-vloop_n   vbn_ref  rn_gate  0
-iloop_n   avss     rn_gate  0
 
 * NMOS pump gate filter, the same as on the PMOS side
 xmp_fgn   fg_n     pu       avdd   avdd sg13_hv_pmos w=1u   l=10u  ng=1   $ half the utility finger, 50 nA
