@@ -40,7 +40,8 @@ echo "vbn_pump_v = $&vbn_pump_v"
 echo "filter_offset_mv = $&filter_offset_mv"
 
 * Middlebrook's double injection at each probe: vloop_X sits between the driving node and the
-* gate it feeds, iloop_X injects into the gate side
+* gate it feeds, iloop_X injects into the gate side. benches/bias_loops.py puts the probes into the
+* bias block and includes the models before this deck runs.
 foreach probe p n c
   alter @v.xbias.vloop_{$probe}[acmag] = 1
   alter @i.xbias.iloop_{$probe}[acmag] = 0
