@@ -402,39 +402,36 @@ jog d_n $rn_right $rn_y
 jog d_p $rp_right $rp_y
 jog ok_n $weak_right $weak_y
 
-# Capacitors at the bottom: xc_fp over xc_fn, each with tie rows above and below, under the
-# columns of their gates; the MIM units of d_p and d_n on the left, xc_dly on the right.
-set xcap 156.0
-lassign $kinds(pcap) w l
-set cap_right [expr {$xcap + $l + 0.38}]
-set zone [expr {$y - 1.0}]
-set yfp_tie [expr {$zone - 1.0}]
-set fp_top [expr {$yfp_tie - 1.3}]
-set fp_y [strip pcap [expr {($xcap + $cap_right) / 2.0}] $fp_top]
-set fp_strap [expr {$fp_top + 0.22}]
-set yfp_low [expr {$fp_top - $w - 1.0}]
-tierow avdd $xcap $cap_right $yfp_tie
-tierow avdd $xcap $cap_right $yfp_low
-rect nwell [expr {$xcap - 1.0}] [expr {$yfp_low - 0.9}] [expr {$cap_right + 1.0}] [expr {$yfp_tie + 0.9}]
-set yfn_tie [expr {$yfp_low - 2.1}]
-set fn_top [expr {$yfn_tie - 1.3}]
-set fn_y [strip ncap [expr {($xcap + $cap_right) / 2.0}] $fn_top]
-set fn_strap [expr {$fn_top + 0.22}]
-set yfn_low [expr {$fn_top - $w - 1.0}]
-tierow avss $xcap $cap_right $yfn_tie
-tierow avss $xcap $cap_right $yfn_low
-# both ends of each capacitor down to its lower tie row
-foreach x [list $xcap $cap_right] {
-    rect m1 [expr {$x - 0.13}] $yfp_low [expr {$x + 0.13}] $fp_y
-    rect m1 [expr {$x - 0.13}] $yfn_low [expr {$x + 0.13}] $fn_y
-}
-foreach {net y} [list avdd $yfp_tie avdd $yfp_low avss $yfn_tie avss $yfn_low vbp_pump $fp_strap vbn_pump $fn_strap] {
-    drop $net $y
+# MOS capacitors side by side right of the columns, level with the NMOS cascode row, where no
+# track runs. Each has tie rows above and below, joined past its right end, its two ends down on
+# the lower row, and Metal2 jogs from the columns to its gate strap and upper tie row at four
+# levels of their own.
+lassign $rows(n4) yn4
+set ytie [expr {$yn4 + 4.0}]
+set x 193.0
+foreach {kind net gate drop} {pcap avdd vbp_pump 0.0 ncap avss vbn_pump 0.54} {
+    lassign $kinds($kind) w l
+    set right [expr {$x + $l + 0.38}]
+    set yt [expr {$ytie - $drop}]
+    set top [expr {$yt - 1.3}]
+    set yc [strip $kind [expr {($x + $right) / 2.0}] $top]
+    set yl [expr {$top - $w - 1.0}]
+    tierow $net $x [expr {$right + 0.85}] $yt
+    tierow $net $x [expr {$right + 0.85}] $yl
+    rect m1 [expr {$right + 0.57}] $yl [expr {$right + 0.83}] $yt
+    foreach end [list $x $right] {rect m1 [expr {$end - 0.13}] $yl [expr {$end + 0.13}] $yc}
+    if {$net eq "avdd"} {
+        rect nwell [expr {$x - 1.0}] [expr {$yl - 0.9}] [expr {$right + 1.8}] [expr {$yt + 0.9}]
+    }
+    jog $net [expr {$x + 1.0}] $yt
+    jog $gate [expr {$x + 3.0}] [expr {$top + 0.22}]
+    set x [expr {$right + 5.0}]
 }
 
-# MIM units, each with its two plates on Metal4 lines of their own to the columns: the bottom
-# plate through a Metal5 tab on its left edge, the top plate through TopVia1 on a pad further left
-set middle [expr {($zone + $yfn_low) / 2.0}]
+# MIM units in a row over the NMOS mirror rows, each with its two plates on Metal4 lines of their
+# own to the columns: the bottom plate through a Metal5 tab on its left edge, the top plate
+# through TopVia1 on a pad further left
+set middle [expr {$y + 24.6}]
 set line 0
 proc mim {cell x top bottom} {
     global middle line columnx levels
@@ -460,10 +457,9 @@ proc mim {cell x top bottom} {
     return [expr {$cx + $half + 0.6 + 1.5}]
 }
 set x $xs
-foreach {top bottom} {avdd d_p d_p kick_p kick_n d_n d_n avss} {
-    set x [mim mim $x $top $bottom]
+foreach {cell top bottom} {mim avdd d_p mim d_p kick_p mim kick_n d_n mim d_n avss dly dly avss} {
+    set x [mim $cell $x $top $bottom]
 }
-mim dly [expr {$cap_right + 3.0}] dly avss
 
 # tracks from each net's column to its last stub; a net without a column stays in its channel
 foreach track $tracks(all) {
