@@ -445,3 +445,84 @@ after pd falls the OTA has it back at vcm within 30 µs, long before bias_ok; th
 there, as with the 100 µs of power-down before (startup bench at ff_hot, schematic with the drawn OTA and
 comparator). The longer case adds about 2 ms of simulated time to the bench, whose time limit is now 20
 minutes.
+
+## Drawn blocks
+
+### Bias block, iref clamp and charge pump
+
+Each block is one Magic script (layout/bias.tcl, layout/iref_clamp.tcl, layout/charge_pump.tcl) in the
+comparator's manner: the kit's device cells stand in rows, sources and drains drop on Metal1 to the
+Metal2 tracks of the channel below, gates rise to the channel above, and every net that leaves its
+channel has a Metal3 column. Mirror fingers stand in units of at most three 10 µm fingers between
+ties, so that no diffusion is more than about 17 µm from a tie. The long devices are straight strips
+with tie rows beside them, and the MIM units of the bias block lie over its NMOS mirror rows, each plate
+on a Metal4 line of its own.
+
+**How the pump sits on the bias block.** The pump's long devices run along its bottom edge and the
+bias block's reference devices along its top edge, all with the source on the left, the drain on the
+right and the gate contacts on top. The pump is placed directly on the bias block with the same x
+origin, its bottom edge on the bias block's top edge. xmn_snk then lies over xmn_rn with 0.64 µm
+between the two diffusions, and xmp_src lies about 12.8 µm over xmp_rp, with the two NMOS strips and
+their tie rows between them. Both pairs start at x = 0.85 µm, so each copy lies along the whole length
+of its reference.
+
+| Block | Bounding box (µm) | Area (µm²) | Wiring as extracted (fF) |
+|---|---|---|---|
+| bias | 386.8 × 114.6 | 44,335 | 2,923 |
+| charge_pump | 386.8 × 41.5 | 16,044 | 509 |
+| iref_clamp | 9.9 × 11.6 | 115 | 7 |
+
+In the bias block most of the wiring sits on quiet nodes: 315 fF from iref to avss (the gate straps
+and tracks of the 85 mirror fingers), about 130 to 190 fF on each of vbp_ref, vbn_ref, vbp_pump and
+vbn_pump (the straps of the long devices and of the MOS capacitors). bias_ok and ok_2 couple less than
+0.11 fF to vbp_pump or vbn_pump. In the pump, the largest coupling of a switched net to vg is 0.075 fF
+from osc_hv; cmp, rst and osc_b couple none that Magic reports.
+
+**The loop probes could not be drawn.** The bias schematic held the bias_loops bench's probes, a 0 V
+source and a 0 A source in each of three loops, and LVS refuses ideal elements. They left the
+schematic, which joins rp_gate to vbp_ref, rn_gate to vbn_ref and inc_gate to vcn. The bias_loops
+bench now puts the same probes into a copy of whatever bias netlist it is given, at the gate of the one
+device that the driving net feeds and whose drain closes the loop (benches/bias_loops.py). On the
+schematic at tt it reads exactly what the old probes read: 67.52° and 73.02°.
+
+**The power-down fault patched only the schematic.** With the bias block simulated from its
+extraction, a bug in spice/bias.sp alone changes nothing in the benches. The patch now puts the same
+bug into the layout script, and the fault builds the extraction before pd_current is run.
+
+**Layout failures met while drawing.**
+- The first pump put its logic rows over the long devices and measured 398 × 80 µm. The rest of the
+  pump now stands in one row beside the source strip, PMOS then NMOS, at 386.8 × 41.5 µm.
+- NW.e1 in the pump: the N-well started 0.35 µm before the first well tie; it now reaches 0.8 µm past
+  the outer ties.
+- M2.d: a track that is only a via landing (vg) had 0.09 µm² of Metal2. Such tracks are stretched to
+  0.6 µm.
+- LVS in the pump: cmp was shorted to rst and vg to vcm. The port landings were vertical Metal3 bars
+  0.7 µm tall on tracks 0.7 µm apart, and touched. They are horizontal now.
+- M2.b in the pump: the vertical landing where the n_src column meets the source strip's drain came
+  0.19 µm from n_src's own track. Landings of columns are horizontal.
+- LVS in the bias block: vbp_ref was shorted to avdd. xmp_fol's own well, on vbp_ref, merged with
+  the avdd well of its row, because the gap between them was not kept in the row and one N-well was
+  drawn over both. Gaps are kept, and each ends a well.
+- The first bias block had its MIM units and MOS capacitors in a zone of their own under the rows
+  (386.8 × 164 µm). The MIM units now lie over the mirror rows and the MOS capacitors beside the
+  cascode row, where no track runs.
+
+**Benches from the extraction.** Each bench ran at tt, ss_cold and ff_hot on the schematic
+(`--schematic`) and with the drawn bias block, charge pump, iref clamp, OTA and comparator simulated
+from their merged extractions (the other blocks are still schematic).
+
+| Figure | tt schematic | tt drawn | ss_cold schematic | ss_cold drawn | ff_hot schematic | ff_hot drawn |
+|---|---|---|---|---|---|---|
+| charge_pump: κ | 0.225 | 0.226 | 0.206 | 0.207 | 0.245 | 0.246 |
+| charge_pump: sink / source (nA) | 58.7 / 56.4 | 58.7 / 56.4 | 58.2 / 56.1 | 58.2 / 56.1 | 59.4 / 56.6 | 59.4 / 56.6 |
+| charge_pump: osc_hv rise / fall (ns) | 3.2 / 2.2 | 3.3 / 2.3 | 4.2 / 2.4 | 4.4 / 2.7 | 2.5 / 1.9 | 2.8 / 2.1 |
+| bias: pump_gate_capture (mV) | 0.216 | 0.093 | 0.242 | 0.322 | 0.309 | 0.410 |
+| bias: bias_ok delay (µs) | 91.8 | 92.7 | 93.6 | 94.9 | 88.8 | 90.9 |
+| bias: supply (µA) | 1.699 | 1.699 | 1.656 | 1.656 | 1.735 | 1.735 |
+| bias_loops: lowest margin (°) | 67.5 | 68.5 | 70.2 | 70.9 | 64.2 | 65.4 |
+| power_down: avdd in power-down (nA) | 17.8 | 19.8 | 14.2 | 15.9 | 37.1 | 38.9 |
+| power_down: after dvdd loss (nA) | 19.3 | 21.4 | 16.3 | 18.2 | 27.3 | 30.5 |
+
+The drawn junctions add about 2 nA to the power-down current. The extra 0.3 pF on iref and the wiring
+on the pump gates delay bias_ok by 1 to 2 µs. The pump's κ row holds on the extracted pump in
+signoff/core.toml as pump_kappa (0.226 at tt from its own extraction and the bias block's).
