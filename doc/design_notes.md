@@ -525,4 +525,5 @@ from their merged extractions (the other blocks are still schematic).
 
 The drawn junctions add about 2 nA to the power-down current. The extra 0.3 pF on iref and the wiring
 on the pump gates delay bias_ok by 1 to 2 µs. The pump's κ row holds on the extracted pump in
-signoff/core.toml as pump_kappa (0.226 at tt from its own extraction and the bias block's).
+signoff/core.toml as pump_kappa, from its own extraction and the bias block's: 0.226 at tt, 0.207 at
+ss_cold and 0.246 at ff_hot (core sign-off, every check passed).
