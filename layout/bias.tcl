@@ -200,23 +200,6 @@ proc extent {units side} {
 }
 
 
-# a row's width, for placing rows that must end at a given x
-proc row_width {units} {
-    global kinds gap
-    set width [expr {-$gap}]
-    foreach unit $units {
-        switch [lindex $unit 0] {
-            tap {set width [expr {$width + 0.3 + $gap}]}
-            space {set width [expr {$width + [lindex $unit 1]}]}
-            default {
-                lassign $kinds([lindex $unit 0]) w l nf
-                set width [expr {$width + $nf * ($l + 0.38) + 0.3 + $gap}]
-            }
-        }
-    }
-    return $width
-}
-
 # One N-well over each run of PMOS units and well ties in a row; spaces and NMOS end a run.
 proc wells {row units} {
     global rows pmos
