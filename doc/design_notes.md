@@ -527,3 +527,7 @@ The drawn junctions add about 2 nA to the power-down current. The extra 0.3 pF o
 on the pump gates delay bias_ok by 1 to 2 µs. The pump's κ row holds on the extracted pump in
 signoff/core.toml as pump_kappa, from its own extraction and the bias block's: 0.226 at tt, 0.207 at
 ss_cold and 0.246 at ff_hot (core sign-off, every check passed).
+
+The startup bench, which holds the wake row, did not finish within its 20 minutes at tt on either
+netlist, schematic or drawn, in a run on a loaded machine, so start-up and wake are not yet shown from
+the extraction.
