@@ -15,8 +15,4 @@ xn_ref plate s_ref refp avss sg13_hv_nmos w=4u l=0.45u ng=2   ; same as the inp 
 xp_ref plate s_ref_b refp avdd sg13_hv_pmos w=4u l=0.4u ng=2
 xn_cm plate s_cm vcm avss sg13_hv_nmos w=4u l=0.45u ng=2      ; same as the inp switch
 xp_cm plate s_cm_b vcm avdd sg13_hv_pmos w=4u l=0.4u ng=2
-
-* plate wiring
-xw_bottom plate avss cparasitic c=105f                        ; 14600 um2 of Metal5 at 7 aF/um2
-xw_route plate avss cparasitic c=20f                          ; runs to the three switches
 .ends sampler
