@@ -25,6 +25,11 @@ vrst_b rst_b 0 {vdd}
 * Nothing else holds vg at dc, so this inductor closes the loop for the operating point. It
 * resonates with Cint near 2 Hz, far below the band that is measured.
 lfb vg vint 1g
+* Newton from zero found no point with the plate on inp at ss_cold for several netlists of the same
+* circuit (the schematic, and the extracted integrator network), and its transient fallback left vint
+* 0.44 V off. The nodeset starts vg and vint at vcm, where the loop holds them. Newton then solves
+* without it, and the window below still checks the point.
+.nodeset v(vg)=1.2 v(vint)=1.2
 
 * loads on vg and vint, the pump steering input tied low
 xsampler avdd 0 inp refp vcm vg s_in s_in_b s_ref s_ref_b s_cm s_cm_b sampler
