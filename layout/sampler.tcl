@@ -106,10 +106,10 @@ foreach x [concat $xn $xp] {
     r m2 [expr {$x - .15}] $yport [expr {$x + .15}] -1.45
 }
 
-# Cs: 2 x 2 units on one Metal5 plate. The top plates stand 1.9 um apart, over the 1.64 um of
-# TM1.b, and are joined by TopMetal1 bridges.
+# Cs: 2 x 2 units, numbered from the lower left along rows. Their Metal5 plates stand 0.8 um apart,
+# over the 0.6 um of Mn.f, and their top plates 2.4 um apart, over the 1.64 um of TM1.b.
 set unit 61.7
-set step 62.0
+set step 62.5
 set xa [expr {($x0 + $x1) / 2.0 - $step}]
 set ya 7.0
 set centres {}
@@ -121,13 +121,21 @@ foreach j {0 1} {
         lappend centres [list $cx $cy]
     }
 }
-r m5 $xa $ya [expr {$xa + $unit + $step}] [expr {$ya + $unit + $step}]
-lassign [lindex $centres 0] cxl cyl
-lassign [lindex $centres 3] cxr cyr
-foreach cy [list $cyl $cyr] {r m6 [expr {$cxl + 29}] [expr {$cy - 5}] [expr {$cxr - 29}] [expr {$cy + 5}]}
-foreach cx [list $cxl $cxr] {r m6 [expr {$cx - 5}] [expr {$cyl + 29}] [expr {$cx + 5}] [expr {$cyr - 29}]}
 
-# plate track up to the Metal5 plate on two Metal4 straps
+# 10 um links between units a and b: TopMetal1 bridges for vg, Metal5 links for the plate
+proc link {layer a b} {
+    lassign [lindex $::centres $a] xa ya
+    lassign [lindex $::centres $b] xb yb
+    if {$ya == $yb} {
+        r $layer [expr {$xa + 29}] [expr {$ya - 5}] [expr {$xb - 29}] [expr {$ya + 5}]
+    } else {
+        r $layer [expr {$xa - 5}] [expr {$ya + 29}] [expr {$xa + 5}] [expr {$yb - 29}]
+    }
+}
+foreach {a b} {0 1 2 3 0 2 1 3} {link m6 $a $b}
+foreach {a b} {0 1 2 3 0 2 1 3} {link m5 $a $b}
+
+# the plate track up to units 0 and 1 on Metal4 straps
 foreach x [list [lindex $xn 1] [lindex $xp 1]] {
     set x [expr {$x + $pitch / 2.0}]
     stack $x 2.0 2 4
@@ -138,7 +146,7 @@ foreach x [list [lindex $xn 1] [lindex $xp 1]] {
 # ports, and the plate named for the benches' probes
 foreach {name layer x y} [list avss m1 [expr {[lindex $xn 0] - 1.3}] $ytie avdd m1 [expr {[lindex $xp 0] - 1.25}] $ytie \
         inp m2 $xtrack [dict get $ytrack inp] refp m2 $xtrack [dict get $ytrack refp] \
-        vcm m2 $xtrack [dict get $ytrack vcm] vg m6 [expr {($cxl + $cxr) / 2.0}] $cyr \
+        vcm m2 $xtrack [dict get $ytrack vcm] vg m6 [expr {$xa + ($unit + $step) / 2.0}] [lindex $centres 3 1] \
         plate m2 [expr {[lindex $xp end] + $pitch}] 2.0] {
     box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     label $name c $layer
