@@ -445,3 +445,44 @@ after pd falls the OTA has it back at vcm within 30 µs, long before bias_ok; th
 there, as with the 100 µs of power-down before (startup bench at ff_hot, schematic with the drawn OTA and
 comparator). The longer case adds about 2 ms of simulated time to the bench, whose time limit is now 20
 minutes.
+
+## Drawn blocks
+
+**Sampler.** Cs is four 60.5 µm MIM units in a 2 × 2 array. Their Metal5 bottom plates are joined by
+10 µm Metal5 links into the plate node, and their top plates by TopMetal1 bridges, which are all of vg
+in the cell. The three transmission gates sit in one row below the array, the NMOS on the left and the
+PMOS in one N-well on the right, with the plate, inp, refp and vcm tracks on Metal2 above them and the
+gates taken down to the lower edge on Metal2. Two Metal4 straps carry the plate track up into the two
+lower units. The cell is 124.2 × 135.7 µm (16,854 µm²), and its extraction puts 2.2 fF of select line on
+vg in total over all six selects (2 aF each), against the 0.3 fF that the readout schematic assumes for
+s_in and s_ref. Its wire loads xw_bottom and xw_route are gone from the schematic, and the extraction
+carries the plate's 124 fF to avss instead of their 125 fF.
+
+Three things failed on the way. The Metal3 landings of the plate straps' stacked vias were 0.3 µm
+squares, 0.09 µm² against the 0.144 µm² of M3.d, and are now 0.42 µm squares as in the OTA. The vg label
+first fell on empty space, because the top plates belong to the unit cells and a port must be labelled
+on metal of the top cell, so it now sits on a TopMetal1 bridge. The planted fault with a unit of Cs on
+vcm patched only the schematic, which no bench simulates once the sampler runs from its extraction. The
+units' plates are now joined by links, so the fault leaves out the links of one unit and lands its strap
+on the vcm track, in the layout as well as in the schematic.
+
+**Integrator network.** The eight 73 µm CL units form a 4 × 2 array on one avss Metal5 plate, with their
+top plates (vint) bridged on TopMetal1. Cint stands to the right of the array, with a 3.3 µm tab on its
+vint plate that takes TopVia1 from the CL top plates. Coff sits above Cint, their top plates joined by a
+2 µm TopMetal1 bridge, and the reset gate sits below Cint. vg leaves the top plates only there, through
+a TopMetal1 tab, one TopVia1 and a Metal4 strap onto the gate's vg track. rst and rst_b leave the gate
+downwards, away from that strap. The cell is 357.9 × 149.2 µm (53,399 µm²). The extraction puts 1.57 fF
+of osc_hv on vg, mostly the fringe of Coff's own bottom plate, and 0.11 fF each of rst and rst_b. The
+estimated wire loads xw_vg (50 fF) and xw_vint (80 fF) are gone. The extraction gives vg 9.2 fF to avss
+and 8.6 fF to vint, and vint 131 fF to avss.
+
+**Loop bench at ss_cold.** With the extracted network the loop bench found no operating point with the
+plate on inp at ss_cold. Dynamic and true gmin stepping and source stepping failed, and the transient
+fallback stopped in the middle of the bias block's start-up (bias_ok still low) with vint 0.44 V below
+vcm. The schematic of the whole circuit had failed in the same way before the network was drawn, and
+the extracted network without its parasitic capacitors converged, so the point is found or missed on
+the matrix's ordering alone. Without the comparator or without the sampler Newton converged, and a
+nodeset of the comparator's reset state helped the extracted netlist but not the schematic. The loop
+bench now sets a nodeset of vg and vint at vcm, where the closed loop holds them. Newton then converges
+for the schematic, for the extraction and for every mixture of the two that was tried, and the
+figures at tt and ff_hot did not move.
