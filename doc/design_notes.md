@@ -453,9 +453,8 @@ minutes.
 in the cell. The three transmission gates sit in one row below the array, the NMOS on the left and the
 PMOS in one N-well on the right, with the plate, inp, refp and vcm tracks on Metal2 above them and the
 gates taken down to the lower edge on Metal2. Two Metal4 straps carry the plate track up into the two
-lower units. The cell is 124.2 × 135.7 µm (16,854 µm²), and its extraction puts 2.2 fF of select line on
-vg in total over all six selects (2 aF each), against the 0.3 fF that the readout schematic assumes for
-s_in and s_ref. Its wire loads xw_bottom and xw_route are gone from the schematic, and the extraction
+lower units. The cell is 124.2 × 135.7 µm (16,854 µm²), and its extraction puts about 2 aF from each
+of the six selects on vg, against the 0.3 fF that the readout schematic assumes for s_in and s_ref. Its wire loads xw_bottom and xw_route are gone from the schematic, and the extraction
 carries the plate's 124 fF to avss instead of their 125 fF.
 
 Three things failed on the way. The Metal3 landings of the plate straps' stacked vias were 0.3 µm
