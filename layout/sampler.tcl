@@ -65,7 +65,6 @@ proc tie {net x1 x2 y} {
 set pitch 0.83
 set xn {1.5 4.5 7.5}
 set xp {12.0 15.0 18.0}
-set nets {in ref cm}
 foreach x $xn {place n $x 0}
 foreach x $xp {place p $x 0}
 set x0 [expr {[lindex $xn 0] - 1.5}]
