@@ -475,7 +475,7 @@ def build_datasheet(build, out):
 
 
 # MIM area of Cs (four 60.5 µm squares) and Cint (one 54.7 µm square), from spice/sampler.sp and
-# spice/integrator.sp
+# spice/integrator_network.sp
 SAMPLER_MIM_UM2 = 4 * 60.5 ** 2 + 54.7 ** 2
 
 
