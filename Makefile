@@ -14,7 +14,7 @@ build/rtl/segment_sequencer: rtl/segment_sequencer.sv
 
 # drawn core, one Magic Tcl script a cell, GDS written into build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := ota comparator
+LAYOUT_CELLS := ota comparator switch_driver level_up level_down pd_input
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 

@@ -1,7 +1,7 @@
 # Draw a GDS to a small PNG in the kit's layer colours.
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 #   klayout -zz -r layout/render.py -rd gds=build/layout/ota.gds -rd png=doc/ota_layout.png
-# Optional: -rd width=800 (pixels), -rd cell=NAME (default: the top cell).
+# Optional: -rd width=800 (pixels of the longer side), -rd cell=NAME (default: the top cell).
 import os
 import sys
 
@@ -44,6 +44,9 @@ view.zoom_fit()
 
 box = layout.cell(top).dbbox()
 height = max(1, round(width * box.height() / box.width())) if box.width() > 0 else width
+# a tall cell keeps the longer side at the given size
+if height > width:
+    width, height = max(1, round(width * width / height)), width
 os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
 view.save_image(target, width, height)
 print(f"render.py: {top} ({box.width():.1f} x {box.height():.1f} um) -> {target} ({width} x {height} px)")

@@ -8,5 +8,4 @@ xp_1 mid in dvdd dvdd sg13_hv_pmos w=1u l=0.4u ng=1
 * output inverter
 xn_2 out mid avss avss sg13_hv_nmos w=1u l=0.45u ng=1        ; twice the unit for the 10 fF input it drives
 xp_2 out mid dvdd dvdd sg13_hv_pmos w=2u l=0.4u ng=1
-xw_out out avss cparasitic c=10f
 .ends level_down

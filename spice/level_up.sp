@@ -33,5 +33,4 @@ xn_lost b lost avss avss sg13_hv_nmos w=1u l=0.45u ng=1      ; same as xn_keep
 * output
 xn_out out a avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1      ; a few fF of switch driver gates
 xp_out out a avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
-xw_out out avss cparasitic c=10f
 .ends level_up

@@ -115,14 +115,4 @@ xp_dsig1 dsig1 sig_off avdd avdd sg13_hv_pmos w=1.5u l=10u ng=1
 xc_dsig dsig1 avss cap_cmim w=12.6u l=12.6u
 xn_dsig2 sig_off_dly dsig1 avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xp_dsig2 sig_off_dly dsig1 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
-
-* line loads to the sampler and to the reset switches
-xw_sin s_in avss cparasitic c=20f
-xw_sinb s_in_b avss cparasitic c=20f
-xw_sref s_ref avss cparasitic c=20f
-xw_srefb s_ref_b avss cparasitic c=20f
-xw_scm s_cm avss cparasitic c=20f
-xw_scmb s_cm_b avss cparasitic c=20f
-xw_rst rst avss cparasitic c=50f
-xw_rstb rst_b avss cparasitic c=50f
 .ends switch_driver
