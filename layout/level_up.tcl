@@ -13,10 +13,10 @@ set columns {
     {n {0.5 0.45 1 avss in inb} p {1 0.4 1 dvdd in inb} well dvdd}
     {n {2 0.45 4 avss in a} p {0.3 3 1 avdd b a} gap 2.6}
     {n {2 0.45 4 avss inb b} p {0.3 3 1 avdd a b}}
+    {n {0.5 0.45 1 avss a out} p {1 0.4 1 avdd a out}}
     {n {1 0.45 1 avss a b} p {0.3 8 1 avdd s1 s1}}
     {n {1 0.45 1 avss lost b} p {0.3 8 1 s1 s2 s2}}
     {n {0.5 0.45 1 avss dvdd lost} p {0.3 2 1 s2 dvdd lost}}
-    {n {0.5 0.45 1 avss a out} p {1 0.4 1 avdd a out}}
 }
 set nrail avss
 set prail avdd
@@ -320,13 +320,14 @@ foreach {net edge} $pins {
     }
 }
 
-# Power-up capacitor from node a to avdd over the sense stack, its bottom plate stacked down to
-# the avdd tie row and its top plate reached on TopMetal1 from a Metal5 island on the a track
+# Power-up capacitor from node a to avdd over the first diode, its bottom plate stacked down to
+# the avdd tie row and its top plate reached on TopMetal1 from a Metal5 island at the end of the
+# a track
 load ${cell}_cap
 box values 0 0 0 0
 sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 6 l 6 doports 0}]
 load $cell
-set xc [expr {[lindex $centres 4] - 1.0}]
+set xc [expr {[lindex $centres 4] - 0.2}]
 set ycap [expr {$ytop - 3.6}]
 box values [grid $xc]um [grid $ycap]um [grid $xc]um [grid $ycap]um
 getcell ${cell}_cap child 0 0
