@@ -105,7 +105,10 @@ proc hline {layer y x1 x2 {width .3}} {
     r $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]
 }
 # via n centred at x y, with 0.3 um landings on both metals unless bare
+# The centre is snapped first: a cut box rounded at both ends can come out 0.195 um wide, and then
+# no cut is written.
 proc via {n x y {bare 0}} {
+    set x [grid $x]; set y [grid $y]
     if {!$bare} {
         r m$n [expr {$x - .15}] [expr {$y - .15}] [expr {$x + .15}] [expr {$y + .15}]
         r m[expr {$n + 1}] [expr {$x - .15}] [expr {$y - .15}] [expr {$x + .15}] [expr {$y + .15}]

@@ -445,3 +445,54 @@ after pd falls the OTA has it back at vcm within 30 µs, long before bias_ok; th
 there, as with the 100 µs of power-down before (startup bench at ff_hot, schematic with the drawn OTA and
 comparator). The longer case adds about 2 ms of simulated time to the bench, whose time limit is now 20
 minutes.
+
+## Drawn blocks
+
+**Switch driver, shifters and pd input.** The four blocks are drawn the same way. An NMOS row sits
+over the avss tie row and a PMOS row under the tie row of its well, and each column holds the NMOS and
+PMOS of one gate input. Gates leave their contact strap on Metal1 for an M3 lane between the rows,
+drains rise to it on Metal2, and a series node between neighbours is bridged on Metal1 outside the
+row. The script stops on two nets in one lane or two risers that meet, so a lane table written by hand
+is checked when the cell is built. level_up has a dvdd well for its input inverter and an avdd well for
+the rest, 2.2 µm apart. The ramp capacitors of the switch driver lie over its delay inverters, and the
+keep capacitor of level_up over its first diode.
+
+**Switch driver pins face their loads.** The six select lines leave on the top edge, which faces the
+sampler, and rst and rst_b on the left edge, which faces the integrator. The logic inputs enter on the
+bottom edge. The estimated loads of these lines (20 fF on each select line, 50 fF on each reset line)
+came out of the schematic once the cell was drawn, so the wires from this cell to the sampler and to
+the integrator are counted nowhere until the macro draws them. The break-before-make gap grew by about
+1.5 ns for that reason (sampler bench, table below).
+
+**The PMOS row came out half a device high.** The first pd_input failed LVS with pd and run on the
+wrong PMOS terminals. Tcl took w / 2 as an integer division for the 1 µm PMOS, so its cell was placed
+0.5 µm above its gate link. Every half is now taken as a real number.
+
+**A lone via2 landing broke M3.d.** A gate net with a single tap (pd in pd_input) still got a via2 and
+its 0.09 µm² of Metal3, under the 0.144 µm² minimum. A lane now gets a via2 and a track only where it
+joins two points or runs to a pin on the side.
+
+**TopMetal1 of the two ramp capacitors 1.3 µm apart.** The strap to the second capacitor's top plate
+ran 1.3 µm from the first capacitor's TopMetal1, against 1.64 µm (TM1.b). The capacitors are now 17.2 µm
+apart, centre to centre.
+
+**Tap landings stacked at one x broke M2.b in level_up.** Where a column's NMOS and PMOS take different
+gates, both taps sit at the same x in neighbouring lanes. Their Metal2 landings were 0.5 µm tall for
+Metal2's minimum area and came 0.1 µm apart. They are now 0.42 by 0.36 µm. The dvdd strap from the tie
+row down to the sense gates' lane also came 0.2 µm from the via2 landing of the inb riser and moved
+0.11 µm out.
+
+**Node a of level_up had 14 fF of wiring.** Its track ran from the latch to the output inverter at the
+far end of the row. With the inverter beside the latch it has 10 fF (extraction), against the 54 fF of
+its keep capacitor.
+
+**A via box 0.195 µm wide got no cut.** A riser shared by an NMOS and a PMOS sits between their
+contact columns, 0.0025 µm off the 5 nm grid. Rounding both ends of its via1 box gave a box 0.195 µm
+wide, too small for Magic to write a 0.19 µm cut with its border, so the GDS had no via there and the
+output was open. It showed when level_up was built with other pull-ups, and the drawn cells had been
+clean by chance. Every via centre is now snapped to the grid before its box is drawn.
+
+**The level_up fault needed the layout too.** Once level_up is simulated from its extraction, a fault
+in its schematic alone no longer reaches the shifters bench. The planted fault now draws the strong
+pull-ups (3 by 0.4 µm, the kit's shortest hv PMOS, where the first fault had 0.3 µm) in the schematic
+and in the layout script, and the fault's build remakes the extractions.
