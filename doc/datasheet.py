@@ -168,7 +168,11 @@ def source_of(spec, netlists):
         return "drawn core (GDS)"
     if netlists == {"layout"}:
         return "extracted layout"
-    return "transistors, OTA and comparator extracted"
+    if netlists == {"configured"}:
+        return "extracted blocks"
+    if "schematic" in netlists:
+        return "transistors, some blocks from their schematic"
+    raise DatasheetError(f"{spec['name']}: no source for netlists {sorted(netlists)}")
 
 
 def row_cells(spec, rows, corners):
@@ -455,8 +459,8 @@ def build_datasheet(build, out):
         "core_verdict": "SIGNOFF " + core_report["verdict"],
         "readout_table": performance_table(readout_specs, values["readout"], statuses, "readout"),
         "core_table": performance_table(core_specs, values["core"], statuses, "core"),
-        "ota_area": f"{figures['ota.area_um2']:.0f}",
-        "comparator_area": f"{figures['comparator.area_um2']:.0f}",
+        "cell_table": cell_table(core_report),
+        "cell_pictures": cell_pictures(core_report),
         "conversion_table": conversion_table(cycles),
         "startup_text": startup_text(readout_specs, values["readout"]),
         "segment_text": segment_text(models, periods, repeats),
@@ -573,6 +577,38 @@ def row_values(values, name):
     if not rows:
         raise DatasheetError(f"the {name} row has no value")
     return {corner_of(where): value for where, value, _ in rows}
+
+
+def drawn_cells(core_report):
+    """Names of the drawn cells, in the order of the core sign-off's LVS."""
+    items = core_report.get("checks", {}).get("lvs", {}).get("items", [])
+    names = [item["name"] for item in items]
+    if not names:
+        raise DatasheetError("the core sign-off has no LVS items")
+    return names
+
+
+def cell_table(core_report):
+    figures = core_report.get("figures", {})
+    statuses = {check: {item["name"]: item["status"] for item in core_report["checks"].get(check, {}).get("items", [])}
+                for check in ("drc", "lvs")}
+    lines = ["| Cell | Area | Wiring capacitance | DRC | LVS |", "|---|---|---|---|---|"]
+    total = 0.0
+    for name in drawn_cells(core_report):
+        area, wiring = figures.get(f"{name}.area_um2"), figures.get(f"{name}.wiring_fF")
+        if area is None or wiring is None:
+            raise DatasheetError(f"the core sign-off has no area or wiring figure for {name}")
+        total += area
+        drc = "0 errors" if statuses["drc"].get(name) == "pass" else "not clean"
+        lvs = "match" if statuses["lvs"].get(name) == "pass" else "no match"
+        lines.append(f"| {name} | {area:.0f} µm² | {wiring:.0f} fF | {drc} | {lvs} |")
+    lines.append(f"| all cells | {total:.0f} µm² | | | |")
+    return "\n".join(lines)
+
+
+def cell_pictures(core_report):
+    names = [name for name in drawn_cells(core_report) if name not in ("ota", "comparator")]
+    return "\n\n".join(f"![{name} layout]({name}_layout.png)" for name in names)
 
 
 def power_down_text(values, models):

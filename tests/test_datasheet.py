@@ -148,3 +148,30 @@ def test_only_the_datasheet_outputs_are_its_own():
     assert not datasheet.is_output("doc/ota_layout.png")
     assert not datasheet.is_output("spice/ota.sp")
     assert not datasheet.is_output("curve_noise.png")
+
+
+def test_source_follows_the_netlists():
+    spec = {"name": "conversion", "figure": "convert.error_pct_fs"}
+    assert datasheet.source_of(spec, {"configured"}) == "extracted blocks"
+    assert datasheet.source_of(spec, {"layout"}) == "extracted layout"
+    assert datasheet.source_of(spec, {"schematic", "configured"}) == "transistors, some blocks from their schematic"
+    assert datasheet.source_of({"name": "noise", "figure": "model.noise_uv"}, {"configured"}).startswith("model")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source_of(spec, {"nokit"})
+
+
+def test_cell_table_lists_every_drawn_cell_with_its_checks():
+    report = {"figures": {"ota.area_um2": 6270.3, "ota.wiring_fF": 760.6, "bias.area_um2": 44335.0,
+                         "bias.wiring_fF": 2923.4},
+              "checks": {"lvs": {"items": [{"name": "ota", "status": "pass"}, {"name": "bias", "status": "fail"}]},
+                         "drc": {"items": [{"name": "ota", "status": "pass"}, {"name": "bias", "status": "pass"}]}}}
+    table = datasheet.cell_table(report)
+    assert "| ota | 6270 µm² | 761 fF | 0 errors | match |" in table
+    assert "| bias | 44335 µm² | 2923 fF | 0 errors | no match |" in table
+    assert "| all cells | 50605 µm² |" in table
+    assert datasheet.cell_pictures(report) == "![bias layout](bias_layout.png)"
+    del report["figures"]["bias.wiring_fF"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.cell_table(report)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.cell_table({"figures": {}, "checks": {}})

@@ -9,6 +9,9 @@ vpump avdd_cp 0 {vdd}
 * bias with the OTA and comparator inputs as diodes, iref fed as in the transistor run
 iiref 0 iref dc 1u ac 1
 riref iref 0 100meg
+* From zero Newton drove iref far above the rails and found no point at ss_cold with the drawn bias
+* block. The nodeset starts it near its diode voltage.
+.nodeset v(iref)=0.7
 xbias avdd 0 iref ib_ota ib_cmp vbp_pump vcp_pump vbn_pump vcn_pump bias_ok bias
 xota_in ib_ota ib_ota avdd avdd sg13_hv_pmos w=20u l=1u ng=1
 xcmp_in ib_cmp ib_cmp avdd avdd sg13_hv_pmos w=2u l=8u ng=1
@@ -24,10 +27,12 @@ vcmp cmp 0 dc 0 pwl(0 0 60u 0 60.02u {vdd} 120u {vdd} 120.02u 0)
 xpump avdd_cp 0 cmp 0 vg vcm vbp_pump vcp_pump vbn_pump vcn_pump osc_hv charge_pump
 
 * osc_hv loads: Coff and the reset switch in the integrator network, level_down and the driver input
+* The driver is held in reset (bias_ok low). Running, its break-before-make loop is a latch, and with
+* the drawn driver Newton found no operating point for the noise runs.
 xnetwork avdd 0 vg vint osc_hv 0 avdd integrator_network
 vdvdd dvdd 0 {dvdd}
 xdown dvdd 0 osc_hv osc level_down
-xdriver avdd 0 osc_hv 0 0 avdd avdd s_in s_in_b s_ref s_ref_b s_cm s_cm_b rst rst_b switch_driver
+xdriver avdd 0 osc_hv 0 0 avdd 0 s_in s_in_b s_ref s_ref_b s_cm s_cm_b rst rst_b switch_driver
 xw_osc osc_hv 0 cparasitic c=40f
 
 .control

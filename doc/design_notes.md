@@ -633,3 +633,18 @@ clean by chance. Every via centre is now snapped to the grid before its box is d
 in its schematic alone no longer reaches the shifters bench. The planted fault now draws the strong
 pull-ups (3 by 0.4 µm, the kit's shortest hv PMOS, where the first fault had 0.3 µm) in the schematic
 and in the layout script, and the fault's build remakes the extractions.
+
+### Benches with every block drawn
+
+**The model's pump deck.** With every block from its extraction the pump deck's operating point failed:
+at tt the noise runs found none, and at ss_cold not even the transient's first point. Two things made
+Newton fragile. The switch driver, which the deck carries only as a load on osc_hv, was running, and
+its break-before-make loop is a latch; the deck now holds it in reset with bias_ok low. And from zero
+Newton drove iref far above the rails, because the iref source's only other path is its 100 MΩ, so a
+nodeset starts iref near its diode voltage. Each operating point then converges on Newton at every
+corner, and the pump's figures at tt and ff_hot did not move.
+
+**The OTA's own bench.** `benches/ota_loop.sp`, which gives the phase margin on the extracted OTA under
+signoff/core.toml, carried its own copies of Cint (6.0 pF), Coff and Cs (20 pF) from the first budget,
+with ideal plate switches. It now takes the drawn integrator network and sampler from the core's
+library, so the margin is read with the resized capacitors as extracted: 89.8° at ss_cold.
