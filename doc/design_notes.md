@@ -642,7 +642,7 @@ Newton fragile. The switch driver, which the deck carries only as a load on osc_
 its break-before-make loop is a latch; the deck now holds it in reset with bias_ok low. And from zero
 Newton drove iref far above the rails, because the iref source's only other path is its 100 MΩ, so a
 nodeset starts iref near its diode voltage. Each operating point then converges on Newton at every
-corner, and the pump's figures at tt and ff_hot did not move.
+corner. At tt the charge currents and the dumps moved by less than 0.5% against the all-schematic run.
 
 **The OTA's own bench.** `benches/ota_loop.sp`, which gives the phase margin on the extracted OTA under
 signoff/core.toml, carried its own copies of Cint (6.0 pF), Coff and Cs (20 pF) from the first budget,
