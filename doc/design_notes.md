@@ -461,8 +461,8 @@ keep capacitor of level_up over its first diode.
 sampler, and rst and rst_b on the left edge, which faces the integrator. The logic inputs enter on the
 bottom edge. The estimated loads of these lines (20 fF on each select line, 50 fF on each reset line)
 came out of the schematic once the cell was drawn, so the wires from this cell to the sampler and to
-the integrator are counted nowhere until the macro draws them. The break-before-make gap grew by about
-1.5 ns for that reason (sampler bench, table below).
+the integrator are counted nowhere until the macro draws them. With the estimates gone and the cell's
+own wiring extracted, the break-before-make gap grew by 1.5 to 1.8 ns (sampler bench, table below).
 
 **The PMOS row came out half a device high.** The first pd_input failed LVS with pd and run on the
 wrong PMOS terminals. Tcl took w / 2 as an integer division for the 1 µm PMOS, so its cell was placed
@@ -496,3 +496,31 @@ clean by chance. Every via centre is now snapped to the grid before its box is d
 in its schematic alone no longer reaches the shifters bench. The planted fault now draws the strong
 pull-ups (3 by 0.4 µm, the kit's shortest hv PMOS, where the first fault had 0.3 µm) in the schematic
 and in the layout script, and the fault's build remakes the extractions.
+
+**The falling level_up output is 2 ns slower.** The shifters bench's worst delay went from 12.9 to
+15.0 ns at tt (avdd 3.6 V, dvdd 1.08 V). It is the falling output of every level_up (14.9 ns against
+12.9 ns, read edge by edge from a copy of the bench), where the weak pull-up charges node a, its 54 fF
+keep capacitor and its devices. The extraction adds the 10 fF of node a's wiring. The other edges did
+not move, and every output still reaches its rail well inside the bench's 200 ns.
+
+**The startup crossing ran out of time at ss_cold.** The first run of the startup bench at ss_cold on
+the extracted blocks stopped at its 20 minute limit in the wake case of the 3.6 V, 1.08 V run. It took
+as many time points as the schematic run (16,906 against 16,811 in the first case), while the
+machine's load average stood at 7 to 9 on its 8 cores. Run again on a quieter machine, the same case took 10.3 minutes.
+
+The figures before and after drawing, each from one run of the bench at its corner. "Schematic" has
+every block as a schematic with its estimated wire loads, "extracted" has these four blocks from
+their extraction and the OTA and comparator as before.
+
+| Bench, figure | Corner | Schematic | Extracted |
+|---|---|---|---|
+| sampler, bbm_ns | tt, ss_cold, ff_hot | 34.3, 38.1, 32.0 | 35.9, 39.9, 33.5 |
+| sampler, ron_kohm | tt, ss_cold, ff_hot | 0.608, 0.694, 0.588 | 0.608, 0.694, 0.588 |
+| shifters (3.6 V, 1.08 V), failures | tt, ss_cold, ff_hot | 0, 0, 0 | 0, 0, 0 |
+| shifters (3.6 V, 1.08 V), delay_ns | tt, ss_cold, ff_hot | 12.9, 13.7, 12.9 | 15.0, 15.9, 15.1 |
+| shifters (3.6 V, 1.08 V), dvdd_loss_fall_us | tt, ss_cold, ff_hot | 5.72, 6.08, 6.41 | 5.97, 6.84, 6.53 |
+| power_down, avdd_na | tt, ss_cold, ff_hot | 19.70, 15.83, 39.15 | 19.70, 15.81, 38.98 |
+| power_down, dvdd_loss_na | tt, ss_cold, ff_hot | 21.54, 18.36, 30.56 | 21.74, 18.96, 30.32 |
+| power_down, state_failures | tt, ss_cold, ff_hot | 0, 0, 0 | 0, 0, 0 |
+| startup, periods | tt, ss_cold, ff_hot | 2.218, 2.230, 2.204 | 2.218, 2.230, 2.204 |
+| startup (3.6 V, 1.08 V), periods | tt, ss_cold, ff_hot | 2.228, 2.248, 2.204 | 2.228, 2.248, 2.204 |
