@@ -1,4 +1,5 @@
-# dvdd buffer of spice/level_down.sp on the kit's generators, wired by hand; writes level_down.gds
+# avdd to dvdd level shifter of spice/level_down.sp on the kit's generators, wired by hand; writes
+# level_down.gds
 
 file delete -force level_down.gds
 units microns
@@ -128,8 +129,7 @@ foreach column $columns xc $centres {
                 $xs $ylo $yhi $w $bulk]
             dict incr uses [expr {$k % 2 ? $right : $left}]
         }
-        set side [expr {[dict exists $column tap] ? [dict get $column tap] : "l"}]
-        set xt [expr {$side eq "l" ? $xc - [half $column] - 0.45 : $xc + [half $column] + 0.45}]
+        set xt [expr {$xc - [half $column] - 0.45}]
         lappend gates [list $key $gate $xc $pad $xt]
         dict incr uses $gate
     }

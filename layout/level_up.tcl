@@ -7,8 +7,10 @@ drc off
 snap internal
 set cell level_up
 
-# Columns from the left, an NMOS below and a PMOS above, each {w l fingers left gate right}.
-# The input inverter has a dvdd well of its own, 2.6 um more apart from the avdd well.
+# Columns from the left, an NMOS below and a PMOS above, each {w l fingers left gate right}. A
+# column may also name the well of its PMOS (well) and add room before it in um (gap).
+# The input inverter sits in a dvdd well of its own, and the next column stands 2.6 um further
+# off, so that the wells are 2.2 um apart.
 set columns {
     {n {0.5 0.45 1 avss in inb} p {1 0.4 1 dvdd in inb} well dvdd}
     {n {2 0.45 4 avss in a} p {0.3 3 1 avdd b a} gap 2.6}
@@ -138,8 +140,7 @@ foreach column $columns xc $centres {
                 $xs $ylo $yhi $w $bulk]
             dict incr uses [expr {$k % 2 ? $right : $left}]
         }
-        set side [expr {[dict exists $column tap] ? [dict get $column tap] : "l"}]
-        set xt [expr {$side eq "l" ? $xc - [half $column] - 0.45 : $xc + [half $column] + 0.45}]
+        set xt [expr {$xc - [half $column] - 0.45}]
         lappend gates [list $key $gate $xc $pad $xt]
         dict incr uses $gate
     }

@@ -183,8 +183,7 @@ foreach column $columns xc $centres {
                 $xs $ylo $yhi $w $bulk]
             dict incr uses [expr {$k % 2 ? $right : $left}]
         }
-        set side [expr {[dict exists $column tap] ? [dict get $column tap] : "l"}]
-        set xt [expr {$side eq "l" ? $xc - [half $column] - 0.45 : $xc + [half $column] + 0.45}]
+        set xt [expr {$xc - [half $column] - 0.45}]
         lappend gates [list $key $gate $xc $pad $xt]
         dict incr uses $gate
     }
