@@ -524,3 +524,6 @@ their extraction and the OTA and comparator as before.
 | power_down, state_failures | tt, ss_cold, ff_hot | 0, 0, 0 | 0, 0, 0 |
 | startup, periods | tt, ss_cold, ff_hot | 2.218, 2.230, 2.204 | 2.218, 2.230, 2.204 |
 | startup (3.6 V, 1.08 V), periods | tt, ss_cold, ff_hot | 2.228, 2.248, 2.204 | 2.228, 2.248, 2.204 |
+| convert (samples 0), error_pct_fs | tt | 0.0304 | 0.0303 |
+| convert (samples 0), supply_ua | tt | 57.12 | 57.12 |
+| convert (samples 0), half_period_taus | tt | 13.45 | 13.45 |
