@@ -9,9 +9,11 @@ vpump avdd_cp 0 {vdd}
 * bias with the OTA and comparator inputs as diodes, iref fed as in the transistor run
 iiref 0 iref dc 1u ac 1
 riref iref 0 100meg
-* From zero Newton drove iref far above the rails and found no point at ss_cold with the drawn bias
-* block. The nodeset starts it near its diode voltage.
-.nodeset v(iref)=0.7
+* From zero Newton found no point with the drawn blocks at one corner or another. The nodeset starts
+* iref near its diode voltage and the bias block's logic (bias_ok, its delay and the parking
+* switches) in the states it holds while running; 3 V is a guess for avdd at any corner.
+.nodeset v(iref)=0.7 v(xbias.ok_n)=0 v(xbias.present)=3 v(xbias.parked)=0 v(xbias.kick_n)=3
++ v(xbias.kick_p)=0 v(xbias.dly)=3 v(xbias.ok_2)=0 v(bias_ok)=3
 xbias avdd 0 iref ib_ota ib_cmp vbp_pump vcp_pump vbn_pump vcn_pump bias_ok bias
 xota_in ib_ota ib_ota avdd avdd sg13_hv_pmos w=20u l=1u ng=1
 xcmp_in ib_cmp ib_cmp avdd avdd sg13_hv_pmos w=2u l=8u ng=1

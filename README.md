@@ -35,7 +35,8 @@ writes it from the last sign-off run.
 | `spice/pd_input.sp` | dvdd inverter that turns pd into run, so that a lost dvdd reads as power-down |
 | `spice/iref_clamp.sp` | takes iref from the bias while run is low |
 | `spice/ota.sp` | PMOS-input folded-cascode OTA (drawn, `layout/ota.tcl`) |
-| `spice/integrator.sp` | OTA with Cint, Coff, output load and reset switch (level above) |
+| `spice/integrator.sp` | OTA with its network (level above) |
+| `spice/integrator_network.sp` | Cint, Coff, the output load and the reset switch |
 | `spice/comparator.sp` | two-stage comparator with cross-coupled hysteresis and reset (drawn, `layout/comparator.tcl`) |
 | `spice/charge_pump.sp` | osc_hv driver and the steered 55 nA source and sink |
 | `spice/sampler.sp` | Cs and its three transmission gates |
@@ -51,8 +52,8 @@ writes it from the last sign-off run.
 | `flow/` | the kit's stock OpenROAD flow on the sequencer, and its timing at the slow and fast corners |
 | `model/` | the model of errors and noise, with its block simulations (`model/README.md`) |
 | `doc/datasheet.py` | writes `doc/datasheet.md` and its curves from the last sign-off run |
-| `layout/*.tcl` | Magic scripts of the drawn core, from the kit's device generators |
-| `layout/rules.py` | our own measurement of LU.b and the wide-metal spacing on the drawn GDS |
+| `layout/*.tcl` | one Magic script a block, from the kit's device generators |
+| `layout/rules.py` | our own measurement of LU.b and the wide-metal spacing on every drawn GDS |
 | `layout/merge_fingers.py` | merges the extracted fingers into multi-finger devices for the whole-circuit benches |
 
 The pump gates see their reference followers through a weak-inversion device of about 1 GΩ and 10 pF,
@@ -60,29 +61,61 @@ so the reference chain's own noise is filtered above about 10 Hz. A switch bypas
 bias_ok is low, which is the first 89 to 94 µs after iref arrives, so the pump is biased quickly at
 power-up and at wake.
 
-## Drawn core
+## Drawn blocks
 
-The OTA and the comparator are drawn by `layout/ota.tcl` and `layout/comparator.tcl` from the kit's
-device generators and wired by hand. The OTA's input pair is one common-centroid row with dummies at
+Every block is drawn by one Magic Tcl script in `layout/` from the kit's device generators and MIM
+cells, and wired by hand in the script. The OTA's input pair is one common-centroid row with dummies at
 its ends, and its sinks, mirror and cascodes are interdigitated. The comparator's input pair and
-cross-coupled pair are common-centroid. `make pictures` draws the two pictures below from the built
-GDS.
+cross-coupled pair are common-centroid. The pump's long source and sink run along the bottom edge of
+their cell and the bias block's reference devices along its top edge, in one orientation, so that the
+macro can abut the two. Cs is four 60.5 µm MIM units whose top plates carry vg and nothing else. The
+switch driver, the shifters and pd_input are rows of hv devices over tied substrate and well strips.
+`make pictures` draws the pictures below from the built GDS.
+
+| Cell | Area | Wiring capacitance | DRC | LVS |
+|---|---|---|---|---|
+| bias | 44335 µm² (386.8 × 114.6 µm) | 2923 fF | 0 errors | match |
+| charge_pump | 16044 µm² (386.8 × 41.5 µm) | 509 fF | 0 errors | match |
+| comparator | 5209 µm² (87.6 × 59.5 µm) | 295 fF | 0 errors | match |
+| integrator_network | 53399 µm² (357.9 × 149.2 µm) | 158 fF | 0 errors | match |
+| iref_clamp | 115 µm² (9.9 × 11.6 µm) | 7 fF | 0 errors | match |
+| level_down | 40 µm² (5.2 × 7.7 µm) | 3 fF | 0 errors | match |
+| level_up | 424 µm² (39.5 × 10.7 µm) | 41 fF | 0 errors | match |
+| ota | 6270 µm² (96.2 × 65.2 µm) | 760 fF | 0 errors | match |
+| pd_input | 20 µm² (3.2 × 6.2 µm) | 2 fF | 0 errors | match |
+| sampler | 16854 µm² (124.2 × 135.7 µm) | 185 fF | 0 errors | match |
+| switch_driver | 1433 µm² (103.9 × 13.8 µm) | 154 fF | 0 errors | match |
+| all cells | 144143 µm² | | | |
+
+The figures come from `signoff run signoff/core.toml` in the clean-clone `.ci/run` named under Results,
+which ended in SIGNOFF PASS. Our own script (`layout/rules.py`) finds no LU.b or wide-metal spacing
+violation in any cell. The switched nets couple to vg as extracted by at most 1.57 fF (osc_hv, the
+fringe of Coff's own plate in the integrator network); the select lines s_in and s_ref couple by
+0.002 fF inside the sampler. The wiring between the blocks is not drawn yet, so its loads stay
+estimated in `spice/readout.sp`, and the model still takes the select lines' coupling to vg from those
+estimates (0.3 fF each), not from the extraction.
 
 ![OTA layout](doc/ota_layout.png)
 
 ![Comparator layout](doc/comparator_layout.png)
 
-| Cell | Area | Wiring capacitance | DRC | LVS |
-|---|---|---|---|---|
-| ota | 6270 µm² (96.2 × 65.2 µm) | 760 fF | 0 errors | match |
-| comparator | 5209 µm² (87.6 × 59.5 µm) | 295 fF | 0 errors | match |
+![Bias layout](doc/bias_layout.png)
 
-The largest parts of the OTA's wiring capacitance sit on the gate nets of its sinks and input pair:
-vbn to avss (142 fF) and inm and inp to tail (91 fF each). The input pair's well is tied to its source
-(tail), as in the schematic, and every other well to avdd. The figures in the table come from
-`signoff run signoff/core.toml` in the clean-clone `.ci/run` named under Results, which ended in
-SIGNOFF PASS. Our own script (`layout/rules.py`) finds no LU.b or wide-metal spacing violation in
-either cell.
+![Charge pump layout](doc/charge_pump_layout.png)
+
+![Sampler layout](doc/sampler_layout.png)
+
+![Integrator network layout](doc/integrator_network_layout.png)
+
+![Switch driver layout](doc/switch_driver_layout.png)
+
+![level_up layout](doc/level_up_layout.png)
+
+![level_down layout](doc/level_down_layout.png)
+
+![pd_input layout](doc/pd_input_layout.png)
+
+![iref_clamp layout](doc/iref_clamp_layout.png)
 
 Phase margin of the integrator OTA, lower of the two plate positions, from that run:
 

@@ -672,7 +672,7 @@ at tt the noise runs found none, and at ss_cold not even the transient's first p
 Newton fragile. The switch driver, which the deck carries only as a load on osc_hv, was running, and
 its break-before-make loop is a latch; the deck now holds it in reset with bias_ok low. And from zero
 Newton drove iref far above the rails, because the iref source's only other path is its 100 MΩ, so a
-nodeset starts iref near its diode voltage. Each operating point then converges on Newton at every
+nodeset starts iref near its diode voltage and the bias block's logic in its running states. Each operating point then converges on Newton at every
 corner. At tt the charge currents and the dumps moved by less than 0.5% against the all-schematic run.
 
 **The OTA's own bench.** `benches/ota_loop.sp`, which gives the phase margin on the extracted OTA under
