@@ -119,22 +119,23 @@ estimates (0.3 fF each), not from the extraction.
 
 Phase margin of the integrator OTA, lower of the two plate positions, from that run:
 
-| Corner | Extracted OTA alone (ota_loop) | Extracted OTA, whole integrator (loop) |
+| Corner | Extracted OTA with the drawn network and sampler, bench bias (ota_loop) | Whole integrator with every block extracted (loop) |
 |---|---|---|
-| tt | 89.32° | 89.62° |
-| ss_cold | 89.45° | 89.80° |
-| ff_hot | 89.15° | 89.47° |
+| tt | 89.63° | 89.62° |
+| ss_cold | 89.81° | 89.80° |
+| ff_hot | 89.47° | 89.47° |
 
 ## Results
 
-Unless a row says otherwise, the figures come from the sign-off that `.ci/run` made on a clean clone of
-commit 2913c96 with an empty HOME, which ended in SIGNOFF PASS for both configurations, and
-`doc/datasheet.md`, which `make datasheet` wrote from that run, holds them by corner with their curves.
-The OTA and comparator in the readout's benches are their Magic extraction with the parallel fingers
-merged (`make extracted`), and every other block is schematic. signoff marks those readout rows "on the
-schematic", because the benches hold schematic blocks too. The model's rows come from the model with
-parameters from block simulations at each corner, the sequencer's from Icarus, and the flow's from the
-routed sequencer.
+Every block is now drawn, and the readout's benches simulate every block from its Magic extraction with
+the parallel fingers merged (`make extracted`); only the wiring between the blocks is estimated. The
+last sign-off, `.ci/run` on a clean clone of commit f071e18 with an empty HOME, ended in SIGNOFF PASS for
+both configurations, and `doc/datasheet.md`, which `make datasheet` wrote from that run, holds its
+figures by corner with their curves. The section "Every block extracted" below sets its figures beside
+those of the sign-off before the blocks were drawn, a clean clone of commit 2913c96, where the OTA and
+the comparator were extracted and every other block was schematic with estimated wire loads. The table
+below gives that earlier run's figures. The model's rows come from the model with parameters from
+block simulations at each corner, the sequencer's from Icarus, and the flow's from the routed sequencer.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
@@ -173,10 +174,40 @@ routed sequencer.
 | sampler_on_resistance (own) | ≤ 2 kΩ | 0.61 (tt), 0.69 (ss_cold), 0.59 (ff_hot) | every corner |
 | break_before_make (own) | ≥ 10 ns | 34.3 (tt), 38.1 (ss_cold), 32.0 (ff_hot) | every corner |
 
-The five planted faults are caught in the sign-off: crossed cross-coupled gates in the comparator's
-layout (LVS), swapped pull-ups in level_up (shifter_crossing), the fourth Cs unit tied to vcm
-(noise_budget, 3.66 µV at ff_hot), the period counter detecting falling osc edges (sequencer_bench) and
-d_p parked at avss instead of avdd in power-down (pd_current, 56.6 µA at ff_hot).
+### Every block extracted
+
+Figures of the sign-off of 2913c96 (schematic blocks, OTA and comparator extracted) beside those of
+f071e18 (every block extracted), each the worst at its corner.
+
+| Figure | Corner | Schematic blocks | Every block extracted |
+|---|---|---|---|
+| conversion error | tt, ss_cold, ff_hot | 0.030, 0.033, 0.026% | 0.032, 0.030, 0.036% |
+| noise (model) | tt, ss_cold, ff_hot | 2.62, 2.31, 2.94 µV | 2.60, 2.29, 2.92 µV |
+| nonlinearity (model) | tt, ss_cold, ff_hot | 1.05, 1.72, 0.77 ppm | 1.03, 1.68, 0.75 ppm |
+| model agreement | tt, ss_cold, ff_hot | 0.234, 0.253, 0.198% | 0.175, 0.175, 0.182% |
+| κ | tt, ss_cold, ff_hot | 0.225, 0.206, 0.245 | 0.226, 0.207, 0.246 |
+| start-up, worst case | tt, ss_cold, ff_hot | 2.22, 2.23, 2.20 periods | 2.23, 2.24, 2.22 periods |
+| wake | tt, ss_cold, ff_hot | 2.22, 2.23, 2.20 periods | 2.23, 2.24, 2.22 periods |
+| supply | tt | 57.1 µA | 57.1 µA |
+| pd_current | tt, ss_cold, ff_hot | 19.7, 15.8, 39.2 nA | 19.8, 15.9, 38.8 nA |
+| dvdd_loss_current | tt, ss_cold, ff_hot | 21.5, 18.4, 30.6 nA | 21.6, 18.8, 30.5 nA |
+| sampler_settling | tt, ss_cold, ff_hot | 13.45, 12.77, 13.93 τs | 13.48, 12.80, 13.96 τs |
+| pump_gate_capture | tt, ss_cold, ff_hot | 0.22, 0.24, 0.31 mV | 0.09, 0.32, 0.41 mV |
+| bias_loop_margin | tt, ss_cold, ff_hot | 67.5, 70.2, 64.2° | 68.5, 70.9, 65.4° |
+| break_before_make | tt, ss_cold, ff_hot | 34.3, 38.1, 32.0 ns | 35.9, 39.9, 33.5 ns |
+| phase_margin (loop) | tt, ss_cold, ff_hot | 89.62, 89.80, 89.47° | 89.62, 89.80, 89.47° |
+
+The core configuration holds rows of our own on the extracted blocks alone: κ of the extracted pump
+(0.226, 0.207, 0.246), the extracted sampler's on-resistance (0.61, 0.69, 0.59 kΩ), break-before-make
+of the extracted switch driver and sampler (35.9, 39.9, 33.5 ns) and the crossing of the extracted
+shifters (0 outputs that miss their rail). The drawn shifters' falling output is about 2 ns slower
+than the schematic's, from the wiring of level_up's latch node.
+
+The six planted faults are caught in the sign-off: crossed cross-coupled gates in the comparator's
+layout (LVS), a P+ tie in the sampler's PMOS well (LVS), swapped pull-ups in level_up, drawn and in
+its schematic (shifter_crossing), the fourth Cs unit tied to vcm in the drawn sampler (noise_budget),
+the period counter detecting falling osc edges (sequencer_bench) and d_p parked at avss instead of avdd
+in the drawn bias block (pd_current).
 
 ### Second charge budget
 
@@ -251,8 +282,8 @@ tables.
 
 | Bench | Time | Note |
 |---|---|---|
-| whole `.ci/run` | 38.1 minutes on 8 cores | clean clone of commit 2913c96, empty HOME, with other simulations running beside it (load average 10 to 18); the run of 5b0d42f took 21.7 minutes on an otherwise idle machine |
-| convert | 329 s of CPU at tt (`rusage` of `signoff sim ... convert --corner tt --samples 0`), measured on commit 21c7d76 in a run beside other simulations; 785 s of wall time in the loaded sign-off | against a budget of 360 s. About 2.2 ms of simulated time, to the 19th osc rise |
+| whole `.ci/run` | 28.4 minutes on 8 cores | clean clone of commit f071e18, empty HOME, every block extracted; the clean clone of 2913c96 took 38.1 minutes with other simulations running beside it (load average 10 to 18) |
+| convert | 344 s of CPU at tt with every block extracted, 329 s with schematic blocks (`rusage` of `signoff sim ... convert --corner tt --samples 0`, each in a run beside other simulations) | against a budget of 360 s. About 2.2 ms of simulated time, to the 19th osc rise |
 | model | 175 to 230 s of ngspice CPU a corner, plus about 7 s of Python | most of it is the transistor run |
 | startup | about 14 minutes a corner in the loaded sign-off | three power-up cases and a wake after 2 ms of power-down |
 | power_down | about 3 minutes a corner in the loaded sign-off | |
