@@ -452,7 +452,6 @@ def build_datasheet(build, out):
     plot_nonlinearity(models, os.path.join(out, "curve_nonlinearity.png"))
     plot_noise_time(models, noisiest, os.path.join(out, "curve_noise.png"))
     plot_period(models, cycles, os.path.join(out, "curve_period.png"))
-    figures = core_report["figures"]
     fields = {
         "run": describe_run(build),
         "readout_verdict": "SIGNOFF " + readout_report["verdict"],

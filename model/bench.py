@@ -25,7 +25,7 @@ SEGMENT_SETTING = 8
 SETTING_MARGIN = 1.02
 # P and K are sized for this mean period of a full-scale cycle at the slowest corner, so that every
 # corner picks them from the same table. The bench fails when its own estimate of that period is
-# longer (it gives 130 to 133 us at the three corners).
+# longer (it gives 131.5 to 134 us at the three corners).
 SLOWEST_PERIOD = 135e-6
 MEASUREMENT_TIMES = (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0)
 CAP_FACTOR = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}   # the kit's cap_cmim corners
