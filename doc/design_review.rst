@@ -12,9 +12,9 @@ Icarus probes and scripts, which added findings 21 to 24. The plan of the second
 power-down was read by one more reviewer with no part in it, by hand and with the model's own
 functions, which added findings 25 to 29. The resized integrator, the faster bias_ok and power-down
 entry and exit were read by a reviewer who had no part in them, with scratch simulations, which added
-findings 30 to 36. Every fix below is in the design, except where the fix column gives the reason for
-none. The last column names the
-run that shows it.
+findings 30 to 36. Finding 37 came from a transient with slow supply ramps. Every fix below is in the
+design, except where the fix column gives the reason for none. The last column names the run that
+shows it.
 
 .. list-table::
    :header-rows: 1
@@ -293,3 +293,8 @@ run that shows it.
      - low: wake
      - The wake case of the startup bench holds pd high for 2 ms before it falls.
      - ``startup``: ``wake_periods`` (``wake``) at every corner and in ``make crossings``.
+   * - 37
+     - A 1 ms ramp with pd low misses the start-up limit: bias_ok follows iref alone.
+     - medium: start-up
+     - None in the circuit: the datasheet sets 10 µs ramps, else pd high.
+     - ``startup`` and its ``wake`` case.

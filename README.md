@@ -148,7 +148,7 @@ block simulations at each corner, the sequencer's from Icarus, and the flow's fr
 | model_agreement | ≤ 2% | 0.234% (tt), 0.253% (ss_cold), 0.198% (ff_hot) | every corner |
 | supply_current | ≤ 300 µA | 57.1 µA | tt |
 | phase_margin | ≥ 55° | 89.47° to 89.80°, table above | every corner |
-| startup | ≤ 3 periods | 2.13 to 2.23, the wake included | every corner, four cases |
+| startup | ≤ 3 periods | 2.13 to 2.23, the wake included | every corner, four cases, 10 µs ramps |
 | sequencer_bench | 0 failures | 0 | Icarus |
 | sequencer_reset | 0 unknown outputs | 0 | Icarus |
 | flow_routing | 0 violations | 0 | routed sequencer |
@@ -267,7 +267,9 @@ and the period is within 1% of steady after 2.20 to 2.23 periods, or about 185 �
 wake case, after 2 ms of power-down). At tt one 100 ms measurement (79.0 ms at P = 8, K = 15) takes
 14.9 µJ from 3.3 V, and the wake before it 35 nJ more.
 
-At tt the convert bench reads -2.015, 24.988 and 49.999 mV for inputs of -2, 25 and 50 mV. The offset
+At tt the convert bench reads -2.015, 24.988 and 49.999 mV for inputs of -2, 25 and 50 mV, with vcm and
+refp through 1 kΩ from one source and the thermopile returned to that source; before calibration the
+readings depend on vcm's source impedance and on where the thermopile returns. The offset
 period is about 83 µs and the full-scale period about 123 µs. No select changed while osc was high. The
 first of the three results comes right after a power-up with iref 200 µs late. The convert bench runs
 segments of one period and stops at the 19th osc rise to keep its transient short, while the host sets

@@ -81,6 +81,7 @@ rise after the release is not seen by the counter, which then starts counting at
 | Thermopile source resistance | | 100 | | kΩ |
 | Counter clock | | 10 | | MHz |
 | Counter clock duty cycle | 45 | 50 | 55 | % |
+| Ramp of avdd, dvdd and iref, pd low | | | 10 | µs |
 
 The corners are tt (3.3 V, 27 °C, typical passives), ss_cold (3.0 V, -20 °C, worst-case passives,
 dvdd 1.08 V) and ff_hot (3.6 V, 85 °C, best-case passives, dvdd 1.32 V).
@@ -148,8 +149,11 @@ The drawn core on its own, from its extraction:
 ## Conversion
 
 The convert bench powers the whole circuit up with iref 200 µs late, runs the sequencer in ngspice
-through d_cosim with P = 1, and converts three inputs, one per cycle. The converted values before any
-calibration are:
+through d_cosim with P = 1, and converts three inputs, one per cycle. It drives vcm and refp through
+1 kΩ each from one 1.2 V source and returns the thermopile to that source. The pump steers about
+±55 nA into vcm, which then steps with osc_hv across its source impedance, so the readings before
+calibration depend on that impedance and on where the thermopile returns. The converted values
+before any calibration are:
 
 | Input | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -241,6 +245,10 @@ The model's period against the transistors at each corner (model bench, short tr
 The integrator is held in reset until bias_ok rises, about 95 µs after iref arrives, and the first
 crossing follows a few microseconds after release. The oscillator is within 1% of its steady period
 2.15 to 2.24 periods after the last of its supplies and iref arrives, over four cases (all together, iref 200 µs late, dvdd 200 µs late, and a wake after 2 ms of power-down) at tt, ss_cold, ff_hot (startup bench, transistors).
+In all four cases avdd, dvdd and iref each ramp in 10 µs. A ramp of 1 ms with pd low misses the
+three-period limit, because bias_ok follows iref alone and can rise while avdd is still climbing,
+and the pump gates then settle through their 10 Hz filter. With a slower supply the host holds pd
+high until avdd, dvdd and iref are steady, so that the start is a wake.
 
 ![Start-up waveform](curve_startup.png)
 
