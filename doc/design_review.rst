@@ -294,7 +294,7 @@ shows it.
      - The wake case of the startup bench holds pd high for 2 ms before it falls.
      - ``startup``: ``wake_periods`` (``wake``) at every corner and in ``make crossings``.
    * - 37
-     - A 1 ms ramp with pd low misses the start-up limit: bias_ok follows iref alone.
+     - A 1 ms ramp, pd low, misses the start-up limit: bias_ok follows iref alone.
      - medium: start-up
-     - None in the circuit: the datasheet sets 10 µs ramps, else pd high.
-     - ``startup`` and its ``wake`` case.
+     - None: the datasheet sets 10 µs ramps, else pd high.
+     - ``startup`` and ``wake`` at 10 µs ramps; no slow ramp run.
